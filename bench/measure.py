@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+"""Bench figures from the files that each deck writes into SIGNOFF_DIR."""
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_values(path):
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value', got {line!r}")
+        values[fields[0].lower()] = to_float(fields[1], path, number)
+    return values
+
+
+def read_table(path, columns):
+    rows = []
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+        rows.append([to_float(field, path, number) for field in fields])
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def to_float(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number: {text!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: not finite: {text!r}")
+    return value
+
+
+def need(values, name, path):
+    if name not in values:
+        raise MeasureError(f"{path}: no value for {name}")
+    return values[name]
+
+
+# mismatch
+
+def mismatch(vout, current_up, current_down):
+    """Mismatch in percent of Icp from the two static sweeps.
+
+    current_up is the current into OUT with the source steered to OUT, current_down
+    the current into OUT with the sink steered to OUT (negative for a working pump).
+    Returns worst over 0.7 to 2.3 V, signed value at 1.5 V, worst over 0.5 to 2.5 V.
+    """
+    if not (len(vout) == len(current_up) == len(current_down)):
+        raise MeasureError("sweeps of unequal length")
+    percent = []
+    for voltage, into_up, into_down in zip(vout, current_up, current_down):
+        up = into_up
+        down = -into_down
+        icp = (abs(up) + abs(down)) / 2
+        if icp <= 0:
+            raise MeasureError(f"no pump current at {voltage:.3f} V")
+        percent.append((voltage, 100 * (up - down) / icp))
+    return (
+        worst_in(percent, 0.7, 2.3),
+        value_at(percent, 1.5),
+        worst_in(percent, 0.5, 2.5),
+    )
+
+
+def worst_in(points, low, high, tolerance=1e-6):
+    inside = [value for voltage, value in points if low - tolerance <= voltage <= high + tolerance]
+    voltages = [voltage for voltage, _ in points]
+    if not inside or min(voltages) > low + tolerance or max(voltages) < high - tolerance:
+        raise MeasureError(f"sweep does not cover {low} V to {high} V")
+    return max(abs(value) for value in inside)
+
+
+def value_at(points, target, tolerance=1e-6):
+    for voltage, value in points:
+        if abs(voltage - target) <= tolerance:
+            return value
+    raise MeasureError(f"sweep has no point at {target} V")
+
+
+def run_mismatch(folder):
+    up = read_table(os.path.join(folder, "mismatch_up.dat"), 2)
+    down = read_table(os.path.join(folder, "mismatch_dn.dat"), 2)
+    if [row[0] for row in up] != [row[0] for row in down]:
+        raise MeasureError("the two sweeps have different output voltages")
+    worst, at_1v5, wide = mismatch([row[0] for row in up], [row[1] for row in up], [row[1] for row in down])
+    return {"worst_pct": worst, "at_1v5_pct": at_1v5, "wide_worst_pct": wide}
+
+
+# slope
+
+def slope(steps_ps, charges_c):
+    """Least-squares slope of charge against phase step, in uA (fC/ns).
+
+    Needs steps of both signs, at least two of each.
+    """
+    if len(steps_ps) != len(charges_c):
+        raise MeasureError("steps and charges of unequal length")
+    if sum(step > 0 for step in steps_ps) < 2 or sum(step < 0 for step in steps_ps) < 2:
+        raise MeasureError("the fit needs at least two steps of each sign")
+    count = len(steps_ps)
+    mean_step = sum(steps_ps) / count
+    mean_charge = sum(charges_c) / count
+    spread = sum((step - mean_step) ** 2 for step in steps_ps)
+    covariance = sum((step - mean_step) * (charge - mean_charge) for step, charge in zip(steps_ps, charges_c))
+    amperes = (covariance / spread) / 1e-12
+    return amperes * 1e6
+
+
+def run_slope(folder):
+    rows = read_table(os.path.join(folder, "slope.dat"), 2)
+    return {"gain_ua": slope([row[0] for row in rows], [row[1] for row in rows])}
+
+
+# charge
+
+def charge_per_cycle(total_c, cycles):
+    if cycles < 1 or cycles != int(cycles):
+        raise MeasureError(f"bad cycle count {cycles}")
+    return total_c / cycles * 1e15
+
+
+def run_charge(folder):
+    path = os.path.join(folder, "charge.dat")
+    values = read_values(path)
+    return {"q_fc": charge_per_cycle(need(values, "charge_c", path), need(values, "cycles", path))}
+
+
+# frequency detection
+
+def pull(charge_slow_c, charge_fast_c, window_s):
+    """Smaller of the two mean currents toward the faster clock, in uA.
+
+    With FB slow the pump must source into OUT (positive charge); with FB fast it
+    must sink (negative charge).
+    """
+    if window_s <= 0:
+        raise MeasureError("window must be positive")
+    toward_ref = charge_slow_c / window_s
+    toward_fb = -charge_fast_c / window_s
+    return min(toward_ref, toward_fb) * 1e6
+
+
+def run_top(folder):
+    path = os.path.join(folder, "top.dat")
+    values = read_values(path)
+    return {"pull_ua": pull(need(values, "charge_slow_c", path), need(values, "charge_fast_c", path),
+                            need(values, "window_s", path))}
+
+
+# power
+
+def supply_power(source_current_a, vdd_v):
+    """Mean power delivered by the supply source, in mW.
+
+    ngspice reports a source's current flowing in at its positive node, so a supply
+    that delivers power shows a negative current.
+    """
+    if vdd_v <= 0:
+        raise MeasureError("supply voltage must be positive")
+    power = -source_current_a * vdd_v
+    if power <= 0:
+        raise MeasureError(f"supply delivers no power ({source_current_a} A)")
+    return power * 1e3
+
+
+def run_power(folder):
+    path = os.path.join(folder, "power.dat")
+    values = read_values(path)
+    return {"supply_mw": supply_power(need(values, "vdd_current_a", path), need(values, "vdd_v", path))}
+
+
+# start-up
+
+def rise_time(enable_s, cross_s):
+    if cross_s <= enable_s:
+        raise MeasureError("output crossed before enable rose")
+    return (cross_s - enable_s) * 1e6
+
+
+def run_startup(folder):
+    path = os.path.join(folder, "startup.dat")
+    values = read_values(path)
+    return {"rise_us": rise_time(need(values, "enable_s", path), need(values, "cross_s", path))}
+
+
+# stability
+
+def loop_gain(voltage_return, voltage_forward, probe_current):
+    """Middlebrook's double injection at one frequency.
+
+    voltage_return and voltage_forward are the loop-side and amplifier-side voltages
+    of the probe source under voltage injection; probe_current is the current through
+    the probe from the loop side to the amplifier side under unit current injection
+    into the loop side.
+    """
+    if voltage_forward == 0 or probe_current == 0:
+        raise MeasureError("probe reads zero")
+    voltage_ratio = -voltage_return / voltage_forward
+    current_ratio = (1 - probe_current) / probe_current
+    denominator = voltage_ratio + current_ratio + 2
+    if denominator == 0:
+        raise MeasureError("loop gain is undefined")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees at the first fall of |T| through 1.
+
+    The loop must be negative feedback: T is near positive real at the lowest
+    frequency, with |T| above 1.
+    """
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise MeasureError("too few frequency points")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    start_phase = math.degrees(cmath.phase(gains[0]))
+    if abs(start_phase) >= 90:
+        raise MeasureError(f"loop is not negative feedback (phase {start_phase:.0f} deg at the lowest frequency)")
+    phases = [start_phase]
+    for previous, gain in zip(gains, gains[1:]):
+        step = math.degrees(cmath.phase(gain / previous))
+        phases.append(phases[-1] + step)
+    for index in range(1, len(gains)):
+        before, after = abs(gains[index - 1]), abs(gains[index])
+        if before >= 1 > after:
+            fraction = math.log(before) / (math.log(before) - math.log(after))
+            phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+            return 180 + phase
+    raise MeasureError("loop gain never falls below 1")
+
+
+def run_loop(folder, name):
+    voltage = read_table(os.path.join(folder, f"{name}_voltage.dat"), 6)
+    current = read_table(os.path.join(folder, f"{name}_current.dat"), 3)
+    if len(voltage) != len(current):
+        raise MeasureError(f"{name}: the two injections have different frequency grids")
+    frequencies, gains = [], []
+    for row_v, row_i in zip(voltage, current):
+        if not (row_v[0] == row_v[3] == row_i[0]):
+            raise MeasureError(f"{name}: the two injections have different frequency grids")
+        returned = complex(row_v[1], row_v[2])
+        forward = complex(row_v[4], row_v[5])
+        # ngspice counts the probe current from its positive (amplifier) side
+        from_loop_side = -complex(row_i[1], row_i[2])
+        frequencies.append(row_v[0])
+        gains.append(loop_gain(returned, forward, from_loop_side))
+    return phase_margin(frequencies, gains)
+
+
+def run_stability(folder):
+    return {"op1_pm_deg": run_loop(folder, "op1"), "op2_pm_deg": run_loop(folder, "op2")}
+
+
+BENCHES = {
+    "mismatch": run_mismatch,
+    "slope": run_slope,
+    "charge": run_charge,
+    "top": run_top,
+    "power": run_power,
+    "startup": run_startup,
+    "stability": run_stability,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

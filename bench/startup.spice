@@ -1,0 +1,42 @@
+needlepump start-up from a discharged loop filter
+
+.include netlist/needlepump.spice
+.include netlist/lf.spice
+.include bench/driver.spice
+
+.param per=20n t0=5n ten=50n
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+ibias vdd ibias 20u
+
+* en through the bench driver as well
+vens ens 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren ens end 50
+xden end en vddd 0 driver
+
+* ref running, fb held low
+vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
+rref refs refd 50
+xdref refd ref vddd 0 driver
+vfb fbs 0 0
+rfb fbs fbd 50
+xdfb fbd fb vddd 0 driver
+
+xdut ref fb en ibias out vdd 0 needlepump
+xlf out 0 lf
+.ic v(out)=0 v(xlf.mid)=0
+
+.tran 1n 4u 0 500p
+
+.control
+set num_threads=1
+run
+let half = @vdd[dc]/2
+meas tran ten when v(en)=$&half rise=1
+meas tran tout when v(out)=0.7 rise=1
+echo "enable_s $&ten" > startup.dat
+echo "cross_s $&tout" >> startup.dat
+.endc
+
+.end

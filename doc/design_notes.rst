@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry is a design failure met while the first transistor cut was brought
+up, with its cause and its fix. All runs named here are of the schematic.
+Scratch runs are single decks of one block with the corner's models. Project
+runs are ``signoff sim signoff/needlepump.toml BENCH --corner CORNER``.
+
+Phase-frequency detector
+------------------------
+
+Reset pulse too long
+   The first reset pulse was 1.08 ns (scratch run, in phase, typical). Cause:
+   reset passed through an extra inverter and two long-channel delay
+   inverters. Fix: the slave stage is gated by reset directly, and the
+   delayed copy comes from a weaker duplicate NAND. The pulse is now 0.47 ns
+   at typical and 0.54 ns at slow.
+
+Re-triggered flip-flop
+   With NAND and NOR reset in a master-slave flip-flop, releasing reset on
+   the falling output could come before the master was cleared, which fired
+   the flip-flop again. Fix: reset clears the arm latch in one gate, three
+   gates ahead of the release.
+
+Phase-step error from the reset NAND
+   The UP minus DN width differed from the phase step by +31 ps and -7 ps
+   (scratch run, steps of 100 ps and 1 ns). Cause: the reset NAND loaded the
+   two flip-flop outputs differently depending on which edge came last. Fix:
+   a separate copy of each output gate drives the reset logic. The error is
+   now 5 ps or less.
+
+Converter skew
+   UP lagged UPB by 20 ps. Cause: the first stage of the true path was too
+   weak. Fix: widened to 1.2 um and 0.6 um. The skew is now 7 ps or less.
+
+Pump core
+---------
+
+Clamp stuck at the operating point
+   The first start-up clamp had an inverter on a weakly pulled node, and the
+   DC sweeps of the mismatch bench found a wrong operating point and failed.
+   Fix: a comparator whose output rests low with no current, a 10 uA load on
+   the next stage that flows only while clamping, and no floating node.
+
+Clamp current into OUT
+   A clamp that sensed OUT at a source pushed up to 0.1 uA into OUT near
+   0.5 V, a 0.9 % error. Fix: a PMOS comparator whose OUT input is a gate.
+
+Zero-current state of the clamp reference
+   Feeding the sink-drain copy from the cascode bias branch allowed a state
+   in which neither carried current. Fix: the copy's drain goes to VDD.
+
+Clamp logic level
+   The comparator output reaches only about 1.6 V, too low to switch a CMOS
+   inverter at 3.63 V. Fix: it drives an NMOS against a current load.
+
+Replica loop margin at the fast corner
+   With Cc of 2 pF the replica loop had 60 degrees at the fast corner
+   (project stability bench). Cause: op1 reaches 96 uS to 139 uS, not the
+   190 uS of the plan. Fix: Cc of 2.5 pF, which gives 68.9 degrees.
+
+Slow settling after enable
+   After EN rose, N1 had to slew back from a rail, which took up to 1.2 us.
+   Fix: N1 is parked on OUT through a transmission gate while EN is low. The
+   worst case is now about 0.8 us.
+
+Operational amplifiers
+----------------------
+
+op2 could not carry the pump current
+   In the mismatch bench with the source steered to OUT, the sink pulls
+   20 uA out of DUMMY, and op2 with 16 uA folding sources let DUMMY fall to
+   0.34 V with OUT at 1.5 V. At ff, 3.63 V, -20 C the DC sweep of that bench
+   failed to converge near 0.55 V (scratch run). The same happens whenever UP
+   is held for whole periods. Cause: a folded cascode sources no more than its
+   folding current. Fix: tails and folding sources of 26 uA, about 88 uA in
+   all. DUMMY now stays within 76 mV of OUT at 20 uA either way at every
+   corner from 0.7 V to 2.3 V (scratch run of op2 as a buffer), and the
+   margin as a buffer is 64.2 degrees or more.
+
+op2 class-AB trial
+   A class-AB output stage held the drive error under 0.1 mV but rang for
+   40 ns after a 20 fC kick, with 8 dB to 12 dB of gain margin (scratch run).
+   Its first version also held OUT at 0 V, because the added stage inverts.
+   It was not kept.
+
+Benches
+-------
+
+Operating point at the cold corner
+   The charge and slope benches at ss, 2.97 V, -20 C with OUT at 0.7 V
+   failed with "Transient op failed, timestep too small", after gmin and
+   source stepping. Cause: at -20 C, nodes between two off transistors have
+   almost no DC path. Fix: every bench runs with ``rshunt=1e12``, a 1 TOhm
+   shunt on each node, which moves no figure by more than about 1e-7 of the
+   pump current.
+
+Ringing pump current
+   With the default trapezoidal method the pump current alternated by about
+   1.4 % from one 2 ns step to the next. Fix: every bench runs with Gear
+   integration. Against trapezoidal integration the in-phase charge moved by
+   0.3 fC at most. Halving the largest time step to 25 ps moved the charge by
+   0.1 fC and the slope by 1 %.

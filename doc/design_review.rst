@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. Their findings R1 to R11 were fixed in the plan
+before the first circuit. A second reading of the plan added case S1. The
+changes made while the first transistor cut was brought up (plan_changes.rst)
+went through a fresh review of the same kind, whose findings are C1 onward.
+
+Figures at typical are from single-bench runs of the schematic
+(``signoff sim signoff/needlepump.toml BENCH --corner typical``) on the
+circuit as committed. The whole CI run gives the same rows at every corner
+(README).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, figure at typical
+   * - R1
+     - OP1 loop at 1.5 V with the second pole taken as gm_p/C_N1 while GP
+       carries both PMOS source gates (about 0.7 pF), which left about 15
+       degrees of margin.
+     - serious
+     - Second pole taken as gm_p/(C_GP + C_N1), crossover kept at or below
+       half of it. Cc is 2.5 pF for the measured op1 transconductance.
+     - rows pm_op1 at five output voltages and three corners; 85.1 to 87.2
+       degrees
+   * - R2
+     - Rz equal to 1/gm_p at typical gives a right-half-plane zero near
+       28 MHz at the fast corner and about 42 degrees.
+     - serious
+     - Rz is 12 kOhm of rppd, about 1.5/gm_p at typical.
+     - pm_op1 at the fast corner; 68.9 to 70.7 degrees there
+   * - R3
+     - A symmetric reset delay blinds the PFD for about 2W after each reset,
+       which cuts the pull with FB 10 % fast to about 8.9 uA at the slow
+       corner.
+     - serious
+     - The reset path delays only the assertion of reset and releases it as
+       soon as either flip-flop output falls. The reset pulse is 0.54 ns and
+       the blind window 0.87 ns at the slow corner.
+     - rows function_typical and function; 9.6 uA
+   * - R4
+     - Power-up with the loop filter at 0 V: the sink conducts nothing, the
+       replica copies zero into Iup, and an OP1 offset of one sign parks GP at
+       its top swing.
+     - serious
+     - Start-up clamp in core that ties GP to a PMOS diode on a 20 uA copy of
+       IBIAS while OUT is below about 0.3 V, with hysteresis.
+     - rows startup and startup_mc (10 samples); 1.40 us, samples 1.37 us to
+       1.41 us
+   * - R5
+     - Mismatch of the model taken from phase steps of both signs alone holds
+       the reset pulse and charge sharing, so a true 1 % reads 23 %.
+     - serious
+     - The model bench takes Iup and Idn from steps against the in-phase
+       charge.
+     - model_agreement and a unit test of the extraction, both pending with
+       the model
+   * - R6
+     - Sinks at gm/Id of about 10 give 3.7 % at three sigma at 1.5 V, too
+       close to the 4 % limit.
+     - serious
+     - Sinks and sources at gm/Id of 6 to 7, about 100 um2 each, wide cascode
+       at about 0.15 V.
+     - row mismatch_mc (30 samples); mean -0.09 %, sigma 0.81 %, -2.52 % to
+       +2.33 %
+   * - R7
+     - Power at typical came to about 1.08 mW of the 1.1 mW limit.
+     - serious
+     - OP1 at about 25 uA, PFD budgeted at 0.3 mW, drivers on their own
+       supply. op2 later grew to about 88 uA (C1).
+     - row power; 0.80 mW
+   * - R8
+     - op2 at 1.0 V with UP held for whole periods: outside the input-pair
+       overlap DUMMY slews away.
+     - minor
+     - op2 now carries 26 uA in its tails and folding sources and holds
+       DUMMY within 76 mV of OUT at 20 uA either way, every corner, 0.7 V to
+       2.3 V (scratch run of op2 as a buffer).
+     - datasheet figure of the DUMMY error, pending with the datasheet
+   * - R9
+     - EN rising while REF and FB run: the replica loop needs 200 ns to
+       350 ns to settle GP, and the PFD pumps meanwhile.
+     - minor
+     - Settling after EN is a datasheet figure. N1 is parked on OUT while EN
+       is low, which keeps it to 0.45 us to 0.8 us over the corners (scratch
+       run with UP held).
+     - startup rows cover the wake from 0 V; the enable-toggle bench is
+       pending with the datasheet
+   * - R10
+     - Slow corner at 100 C, which CI does not run: the sink has about 50 mV
+       of headroom at 0.7 V and the PFD is about 20 % slower.
+     - minor
+     - Sink sized for 0.1 V of margin at ss, 2.97 V, 100 C. Scratch runs of
+       the mismatch bench at ss 100 C and ff -20 C give under 0.001 %.
+     - make pvt, pending
+   * - R11
+     - CPU time of one CI run was budgeted at 63 CPU minutes, not the 110
+       that the model bench and the planted faults need.
+     - minor
+     - Budget rewritten, faults aimed at short rows.
+     - CI wall time in the README
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, figure at typical
+   * - S1
+     - With FB at 45 MHz against 50 MHz the edge pattern repeats every
+       200 ns with phases 2.22 ns apart, so the pull depends on the start
+       phase, and a PFD whose blind window loses too many edges can pass at a
+       lucky start phase.
+     - serious
+     - The top bench runs FB at 46/51 and then 56/51 of the REF frequency
+       for 51 REF cycles each and averages over each whole window. Phases then
+       lie under 0.4 ns apart and cover every value. The ideal pull is
+       0.549 Icp and 0.545 Icp, slightly below the 10 % figures.
+     - rows function_typical and function; 9.6 uA

@@ -1,0 +1,53 @@
+Changes to the plan
+===================
+
+The circuit follows the block plan, with the changes below. Each was made
+while the first transistor cut was brought up at the typical, slow and fast
+corners, and each went through a fresh review (see design_review.rst).
+
+op2 carries the full pump current
+   op2 runs 26 uA tails and folding sources, about 88 uA from VDD with its
+   5 uA bias, in place of about 60 uA. Whenever UP is held for whole reference
+   periods (start-up from a discharged filter, acquisition far from lock, and
+   the static mismatch bench) the sink pulls the full Icp out of DUMMY, and a
+   folded cascode can source no more than its folding current. With 16 uA the
+   DUMMY node fell to about 0.34 V with OUT at 1.5 V. At 26 uA op2 holds DUMMY
+   within 76 mV of OUT at 20 uA in either direction, at every corner and every
+   output voltage from 0.7 V to 2.3 V. The supply power at typical rises to
+   about 0.80 mW against the 1.1 mW limit.
+
+Miller capacitor for the measured op1
+   op1 reaches 96 uS to 139 uS of transconductance over its input range, not
+   the 190 uS that the plan assumed where both input pairs conduct. Cc is
+   2.5 pF (cap_cmim) in series with Rz of 12 kOhm (rppd), which puts the
+   crossover at 6 MHz to 11 MHz over the corners.
+
+Start-up clamp detector
+   A PMOS comparator with a 1.25 uA tail compares OUT with a one-sixteenth
+   copy of the sink stack's drain node (about 0.4 V), with its OUT side a
+   quarter of the reference side. A second detector load is dropped while the
+   clamp is on, which gives the hysteresis. While it is on, GP is tied to a
+   PMOS diode equal to the source, on a 20 uA copy of IBIAS. The clamp engages
+   below 0.30 V to 0.33 V and releases above 0.35 V to 0.39 V over the corners
+   (ss and ff at both temperature ends included). The comparator input is a
+   gate, so nothing is drawn from OUT.
+
+N1 parked while disabled
+   With EN low, a transmission gate ties N1 to OUT. op1 then does not have to
+   slew N1 back from a rail after EN rises, which cut the settling of GP after
+   enable from about 1.2 us to 0.45 us to 0.8 us over the corners.
+
+Frequency-detection bench
+   The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF
+   frequency, for 51 REF cycles (1.02 us) each, and averages the current into
+   the loop filter over each whole window. The phases of FB against REF then
+   lie under 0.4 ns apart and cover every value, so the figure does not
+   depend on the start phase. The ideal pull is 0.549 Icp with FB slow and
+   0.545 Icp with FB fast.
+
+Simulator options
+   Every bench runs with Gear integration and a 1 TOhm shunt on every node.
+   With the default trapezoidal method the pump current alternates by about
+   1.4 % from one time step to the next. Without the shunt the operating point
+   at ss, 2.97 V, -20 C with OUT at 0.7 V fails, because nodes between two off
+   transistors have no DC path at that temperature.

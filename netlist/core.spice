@@ -1,0 +1,101 @@
+.subckt core UP UPB DN DNB OUT DUMMY GP N1 IBIAS EN BIAS1 BIAS2 VDD VSS
+
+* enable inverter, minimum size
+xen_p enb EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xen_n enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* reference diode, equal to the sinks for a 1:1 mirror
+xreference IBIAS IBIAS VSS VSS sg13_hv_nmos w=24u l=4u ng=3
+
+* mirror gate line switches, minimum size
+* only the gate line is switched, so the diode keeps taking the bench current while disabled
+xmirror_pass IBIAS EN mirror_gate VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmirror_off mirror_gate enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* cascode bias, one eighth of the sink (2.5 ua)
+* the long diode puts the cascode sources, and so the sink drains, near 0.4 v
+xcascode_bias_sink bias_pmos mirror_gate VSS VSS sg13_hv_nmos w=3u l=4u ng=1
+xcascode_bias_diode bias_pmos bias_pmos VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xcascode_bias_source cascode_gate bias_pmos VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xcascode_diode cascode_gate cascode_gate VSS VSS sg13_hv_nmos w=1u l=7u ng=1
+xbias_pmos_off bias_pmos EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xcascode_off cascode_gate enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* sink drain copy for the clamp, one sixteenth of the sink stack (1.25 ua)
+* its drain goes to vdd rather than to the bias diode to avoid a zero-current state
+xreference_cascode VDD cascode_gate sink_reference VSS sg13_hv_nmos w=2.5u l=1u ng=1
+xreference_sink sink_reference mirror_gate VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1
+
+* ota bias outputs, one quarter of the sink (5 ua)
+xbias1 BIAS1 mirror_gate VSS VSS sg13_hv_nmos w=6u l=4u ng=1
+xbias2 BIAS2 mirror_gate VSS VSS sg13_hv_nmos w=6u l=4u ng=1
+
+* main sink, vov about 0.3 v at gm/id 7, 96 um2, and cascode at vov 0.15 v
+xsink sink_mid mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=3
+xcascode sink_drain cascode_gate sink_mid VSS sg13_hv_nmos w=40u l=1u ng=4
+
+* main source, gm/id 6.3, 100 um2
+xsource source_drain GP VDD VDD sg13_hv_pmos w=40u l=2.5u ng=4
+
+* steering switches, small for low injection
+xup_out OUT UPB source_drain VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xup_dummy DUMMY UP source_drain VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xdn_out OUT DN sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xdn_dummy DUMMY DNB sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* replica branch, each device a copy of its main one
+xsource_replica replica_source_drain GP VDD VDD sg13_hv_pmos w=40u l=2.5u ng=4
+xup_replica N1 VSS replica_source_drain VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xdn_replica N1 VDD replica_sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xcascode_replica replica_sink_drain cascode_gate replica_sink_mid VSS sg13_hv_nmos w=40u l=1u ng=4
+xsink_replica replica_sink_mid mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=3
+
+* miller compensation, 2.5 pf and 12 kohm
+* rz is about 1.5/gm of the source so that the zero stays in the left half plane at the fast corner
+xcc GP compensation cap_cmim w=41u l=41u
+xrz compensation N1 VSS rppd w=1u l=46u b=0
+
+* sources off while disabled, minimum size
+* n1 is parked at out meanwhile, so that op1 need not slew it back from the rail after enable
+xgp_off GP EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpark_n N1 enb OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xpark_p N1 EN OUT VDD sg13_hv_pmos w=1u l=0.4u ng=1
+
+* start-up comparator, 1.25 ua tail
+* the out side is a quarter of the reference side, so it trips below the sink drain copy
+xcomparator_tail comparator_tail bias_pmos VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+xcomparator_out detect OUT comparator_tail VDD sg13_hv_pmos w=1u l=1u ng=1
+xcomparator_reference VSS sink_reference comparator_tail VDD sg13_hv_pmos w=4u l=1u ng=1
+
+* detect loads, 0.55 ua and 0.2 ua
+* the second load is dropped while the clamp is on, which gives the hysteresis
+* detect rests low with no current, which keeps the clamp off while the operating point is searched
+xdetect_load detect mirror_gate VSS VSS sg13_hv_nmos w=1u l=6u ng=1
+xdetect_load_extra load_extra mirror_gate VSS VSS sg13_hv_nmos w=1u l=16u ng=1
+xdetect_load_switch detect clampb load_extra VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xdetect_off detect enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* clamp logic
+* detect swings only up to the comparator tail, so it drives an nmos against a 10 ua load that flows only while clamping
+xclampb_load clampb bias_pmos VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+xclampb_n clampb detect VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1
+xclampb_off clampb EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xclamp_p clamp clampb VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xclamp_n clamp clampb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* start-up clamp, a copy of the source as diode on a copy of the reference (20 ua)
+* the diode source is shorted to gp while the clamp is off to avoid a floating node
+xclamp_enable clamp_source clampb VDD VDD sg13_hv_pmos w=10u l=0.4u ng=1
+xclamp_short clamp_source clamp GP VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xclamp_diode GP GP clamp_source VDD sg13_hv_pmos w=40u l=2.5u ng=4
+xclamp_switch GP clamp clamp_sink VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xclamp_sink clamp_sink mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=3
+
+* estimated wire loads
+cw_source_drain source_drain VSS 5f
+cw_sink_drain sink_drain VSS 5f
+cw_replica_source_drain replica_source_drain VSS 3f
+cw_replica_sink_drain replica_sink_drain VSS 3f
+cw_mirror_gate mirror_gate VSS 10f
+cw_cascode_gate cascode_gate VSS 8f
+.ends core
