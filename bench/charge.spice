@@ -24,6 +24,10 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
+* the charge is an integral of the current, which gear integration biases by
+* about 0.2 fc a cycle at the default tolerance, so this bench runs tighter
+.option reltol=1e-5
+
 * ten cycles to settle, then four whole cycles
 .tran 1n {t0+14*per} 0 50p
 

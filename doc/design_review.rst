@@ -133,3 +133,63 @@ Second reading of the plan
        lie under 0.4 ns apart and cover every value. The ideal pull is
        0.549 Icp and 0.545 Icp, slightly below the 10 % figures.
      - rows function_typical and function; 9.6 uA
+
+Findings on the changed plan
+----------------------------
+
+The reviewer had the specification, the plan and plan_changes.rst, and
+worked the cases by hand from kit device figures, with single-device ngspice
+runs and a behavioural model of an ideal tri-state PFD. The clamp thresholds
+against the 0.7 V end of the range, the zero of the replica loop at the fast
+and slow corners, op2's output range at 0.7 V and 2.3 V, the 1 TOhm shunt and
+the ideal pull figures were checked and hold. op2's margin with its larger
+transconductance, op1's output-current limit and the leakage into OUT while
+disabled were not checked by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, figure at typical
+   * - C1
+     - The FB-fast window followed the FB-slow window directly, so FB still
+       lagged REF by up to a period at the change and the PFD pumped the wrong
+       way for up to one beat. An ideal PFD read 0.28 Icp to 0.53 Icp with FB
+       fast, depending on start phase, which can fail the 9 uA row.
+     - serious
+     - About one beat (10 and 12 FB cycles) is dropped after each change of
+       frequency before the 1.02 us window.
+     - rows function_typical and function; 9.83 uA (9.65 uA before the fix)
+   * - C2
+     - The phase grid (0.44 ns with FB slow, 0.36 ns with FB fast) still
+       moves the ideal figure by about 1.8 % with the start phase, which uses
+       0.36 uA of the margin at a 1.2 ns blind window.
+     - minor
+     - None. The bench keeps its grid aligned with a REF edge, so the figure
+       is repeatable. The spread is stated here, and the lowest pull over the
+       corners is about 0.6 uA above the limit.
+     - rows function_typical and function
+   * - C3
+     - Gear integration biases a charge taken as the integral of a current:
+       a switched test circuit with zero true net charge read 0.97 fC per
+       cycle. In this circuit the default tolerance read +0.16 fC per cycle
+       at 1.5 V against -0.03 fC with trapezoidal integration at reltol 1e-6.
+     - serious
+     - The charge bench runs with reltol 1e-5 (-0.02 fC per cycle at 1.5 V,
+       53 s a run). The slope fit and the DC mismatch do not depend on a
+       constant bias.
+     - row charge; -0.26 fC to +0.57 fC per cycle at 0.7 V to 2.3 V
+   * - C4
+     - With N1 parked on OUT while EN is low, GP rising to VDD at the falling
+       edge of EN pushes Cc times Vsg (2.1 pC to 2.6 pC) into the loop filter,
+       a 45 mV to 55 mV step on OUT.
+     - minor
+     - None yet. OUT is at high impedance once disabled, and the step occurs
+       only at the falling edge of EN, while the loop is off. A switch in
+       series with Rz that opens before GP rises would keep the charge on Cc.
+       The step is to be stated in the datasheet.
+     - enable-toggle bench, pending with the datasheet

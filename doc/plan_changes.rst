@@ -1,9 +1,11 @@
 Changes to the plan
 ===================
 
-The circuit follows the block plan, with the changes below. Each was made
+The circuit follows the block plan, with the changes below. They were made
 while the first transistor cut was brought up at the typical, slow and fast
-corners, and each went through a fresh review (see design_review.rst).
+corners, and were then read by a fresh review (design_review.rst, findings C1
+to C4). The dropped beat in the frequency-detection bench and the tolerance of
+the charge bench are the fixes of its findings C1 and C3.
 
 op2 carries the full pump current
    op2 runs 26 uA tails and folding sources, about 88 uA from VDD with its
@@ -13,8 +15,9 @@ op2 carries the full pump current
    folded cascode can source no more than its folding current. With 16 uA the
    DUMMY node fell to about 0.34 V with OUT at 1.5 V. At 26 uA op2 holds DUMMY
    within 76 mV of OUT at 20 uA in either direction, at every corner and every
-   output voltage from 0.7 V to 2.3 V. The supply power at typical rises to
-   about 0.80 mW against the 1.1 mW limit.
+   output voltage from 0.7 V to 2.3 V. The power budget of the plan rises by
+   about 28 uA at 3.3 V to about 0.93 mW with the start-up detector, against
+   the 1.1 mW limit. The power bench reads 0.80 mW at typical.
 
 Miller capacitor for the measured op1
    op1 reaches 96 uS to 139 uS of transconductance over its input range, not
@@ -39,14 +42,25 @@ N1 parked while disabled
 
 Frequency-detection bench
    The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF
-   frequency, for 51 REF cycles (1.02 us) each, and averages the current into
-   the loop filter over each whole window. The phases of FB against REF then
-   lie under 0.4 ns apart and cover every value, so the figure does not
-   depend on the start phase. The ideal pull is 0.549 Icp with FB slow and
-   0.545 Icp with FB fast.
+   frequency. After each change of frequency about one beat (10 and 12 FB
+   cycles, about 220 ns) is dropped, because the state left by the previous
+   frequency clears only at the next cycle slip. The current into the loop
+   filter is then averaged over 51 REF cycles (1.02 us), one whole period of
+   the edge pattern. The phases of FB against REF lie 0.44 ns (FB slow) and
+   0.36 ns (FB fast) apart over the whole period. The ideal pull is 0.549 Icp
+   with FB slow and 0.545 Icp with FB fast, uniform in phase. Where the grid
+   of phases starts still moves the ideal figure by about 1.8 %.
+
+Charge bench tolerance
+   The in-phase charge is an integral of the current into the loop filter.
+   Gear integration at the default tolerance biases such an integral, by
+   about 0.2 fC a cycle in this circuit, so the charge bench runs with a
+   relative tolerance of 1e-5, within 0.01 fC a cycle of trapezoidal
+   integration at 1e-6.
 
 Simulator options
-   Every bench runs with Gear integration and a 1 TOhm shunt on every node.
+   Every bench runs with Gear integration and a 1 TOhm shunt on every node
+   (3.6 pA at most, 2e-7 of Icp).
    With the default trapezoidal method the pump current alternates by about
    1.4 % from one time step to the next. Without the shunt the operating point
    at ss, 2.97 V, -20 C with OUT at 0.7 V fails, because nodes between two off
