@@ -11,34 +11,29 @@ class MeasureError(Exception):
     pass
 
 
-def read_values(path):
-    values = {}
+def data_lines(path):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
     for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        fields = line.split()
+        if line.strip() and not line.lstrip().startswith("*"):
+            yield number, line.split()
+
+
+def read_values(path):
+    values = {}
+    for number, fields in data_lines(path):
         if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: expected 'name value', got {line!r}")
+            raise MeasureError(f"{path}:{number}: expected 'name value', got {' '.join(fields)!r}")
         values[fields[0].lower()] = to_float(fields[1], path, number)
     return values
 
 
 def read_table(path, columns):
     rows = []
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        fields = line.split()
+    for number, fields in data_lines(path):
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
         rows.append([to_float(field, path, number) for field in fields])
