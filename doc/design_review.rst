@@ -7,10 +7,8 @@ before the first circuit. A second reading of the plan added case S1. The
 changes made while the first transistor cut was brought up (plan_changes.rst)
 went through a fresh review of the same kind, whose findings are C1 onward.
 
-Figures at typical are from single-bench runs of the schematic
-(``signoff sim signoff/needlepump.toml BENCH --corner typical``) on the
-circuit as committed. The whole CI run gives the same rows at every corner
-(README).
+Figures at typical are from the CI run of the schematic named in the README,
+unless a scratch run is named.
 
 Findings on the plan
 --------------------
@@ -47,7 +45,7 @@ Findings on the plan
      - The reset path delays only the assertion of reset and releases it as
        soon as either flip-flop output falls. The reset pulse is 0.54 ns and
        the blind window 0.87 ns at the slow corner.
-     - rows function_typical and function; 9.6 uA
+     - rows function_typical and function; 9.83 uA, 9.79 uA at slow
    * - R4
      - Power-up with the loop filter at 0 V: the sink conducts nothing, the
        replica copies zero into Iup, and an OP1 offset of one sign parks GP at
@@ -132,7 +130,7 @@ Second reading of the plan
        for 51 REF cycles each and averages over each whole window. Phases then
        lie under 0.4 ns apart and cover every value. The ideal pull is
        0.549 Icp and 0.545 Icp, slightly below the 10 % figures.
-     - rows function_typical and function; 9.6 uA
+     - rows function_typical and function; 9.83 uA
 
 Findings on the changed plan
 ----------------------------
@@ -171,7 +169,7 @@ disabled were not checked by the reviewer.
      - minor
      - None. The bench keeps its grid aligned with a REF edge, so the figure
        is repeatable. The spread is stated here, and the lowest pull over the
-       corners is about 0.6 uA above the limit.
+       corners (9.79 uA at slow) is 0.79 uA above the limit.
      - rows function_typical and function
    * - C3
      - Gear integration biases a charge taken as the integral of a current:
@@ -182,7 +180,8 @@ disabled were not checked by the reviewer.
      - The charge bench runs with reltol 1e-5 (-0.02 fC per cycle at 1.5 V,
        53 s a run). The slope fit and the DC mismatch do not depend on a
        constant bias.
-     - row charge; -0.26 fC to +0.57 fC per cycle at 0.7 V to 2.3 V
+     - row charge; -0.26 fC to +0.57 fC per cycle at 0.7 V to 2.3 V, -0.49 fC
+       to +0.57 fC over the corners
    * - C4
      - With N1 parked on OUT while EN is low, GP rising to VDD at the falling
        edge of EN pushes Cc times Vsg (2.1 pC to 2.6 pC) into the loop filter,

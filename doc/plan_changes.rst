@@ -7,6 +7,10 @@ corners, and were then read by a fresh review (design_review.rst, findings C1
 to C4). The dropped beat in the frequency-detection bench and the tolerance of
 the charge bench are the fixes of its findings C1 and C3.
 
+Figures here are of the schematic. Those of single blocks are from scratch
+runs of one block at a corner, and the power figure is from the CI run named
+in the README.
+
 op2 carries the full pump current
    op2 runs 26 uA tails and folding sources, about 88 uA from VDD with its
    5 uA bias, in place of about 60 uA. Whenever UP is held for whole reference
