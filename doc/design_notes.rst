@@ -87,6 +87,22 @@ op2 class-AB trial
 Benches
 -------
 
+Frequency-detection windows not settled
+   In the first top bench the FB-fast window began right after the FB-slow
+   window. FB still lagged REF by up to a period there, so the PFD pumped the
+   wrong way until the next cycle slip. A behavioural model of an ideal PFD
+   read 0.28 Icp to 0.53 Icp in that window, depending on start phase (review
+   finding C1). Fix: about one beat (10 and 12 FB cycles) is dropped after
+   each change of frequency. The pull at typical went from 9.65 uA to 9.83 uA
+   (project top bench, schematic).
+
+Charge integral biased by Gear integration
+   The in-phase charge is the integral of the current into the loop filter.
+   At the default tolerance Gear integration read +0.16 fC a cycle at
+   typical and 1.5 V, where trapezoidal integration at reltol 1e-6 read
+   -0.03 fC (scratch runs of the charge deck, review finding C3). Fix: the
+   charge bench runs at reltol 1e-5, which reads -0.02 fC at 53 s a run.
+
 Operating point at the cold corner
    The charge and slope benches at ss, 2.97 V, -20 C with OUT at 0.7 V
    failed with "Transient op failed, timestep too small", after gmin and
