@@ -44,6 +44,21 @@ N1 parked while disabled
    slew N1 back from a rail after EN rises, which cut the settling of GP after
    enable from about 1.2 us to 0.45 us to 0.8 us over the corners.
 
+Compensation switch and late enable
+   A transmission gate (xcomp_n, xcomp_p) in series with Rz, between Rz and
+   N1, opens as soon as EN falls. All other shutdown switches (GP pulled to
+   VDD, the mirror gate line, the cascode and clamp bias) run from a late
+   enable, two long-channel inverters a few nanoseconds behind EN. The Miller
+   path is therefore open before GP starts to rise, and the charge that GP
+   moving to VDD draws through Cc stays on the floating node between Cc and Rz
+   instead of flowing through the N1 park into OUT. While disabled, N1 is
+   still parked on OUT. When EN rises the gate closes again, Cc returns the
+   charge to N1 while GP comes down, and op1 settles the replica loop. The
+   gate (NMOS 4 um by 0.45 um, PMOS 8 um by 0.4 um) is sized to stay well
+   below Rz in resistance from 0.7 V to 2.3 V on N1, so Rz keeps setting the
+   zero. The late-enable inverters are NMOS 0.5 um and PMOS 1 um wide, both
+   2 um long, and drive about seven minimum-size switch gates.
+
 Frequency-detection bench
    The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF
    frequency. After each change of frequency about one beat (10 and 12 FB
