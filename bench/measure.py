@@ -110,27 +110,41 @@ def run_mismatch(folder):
 
 # slope
 
-def slope(steps_ps, charges_c):
-    """Least-squares slope of charge against phase step, in uA (fC/ns).
+def slope(steps_ps, charges_c, cycles, nominal_ua=20.0):
+    """Charge-versus-phase slope of each sign against the in-phase charge, in uA (fC/ns).
 
-    Needs steps of both signs, at least two of each.
+    Each row is one window of whole reference cycles: a step with the in-phase cycles
+    that follow it, which carry its tail, or with a zero step an in-phase window that
+    gives Q(0) per cycle. The excess of a step's window over Q(0) is fitted for each
+    sign by least squares through zero, so that the charge that every cycle carries
+    (reset pulse, charge sharing) drops out. Returns the slopes of the positive and
+    negative steps and the one farther from the nominal gain.
     """
-    if len(steps_ps) != len(charges_c):
-        raise MeasureError("steps and charges of unequal length")
-    if sum(step > 0 for step in steps_ps) < 2 or sum(step < 0 for step in steps_ps) < 2:
-        raise MeasureError("the fit needs at least two steps of each sign")
-    count = len(steps_ps)
-    mean_step = sum(steps_ps) / count
-    mean_charge = sum(charges_c) / count
-    spread = sum((step - mean_step) ** 2 for step in steps_ps)
-    covariance = sum((step - mean_step) * (charge - mean_charge) for step, charge in zip(steps_ps, charges_c))
-    amperes = (covariance / spread) / 1e-12
-    return amperes * 1e6
+    if not (len(steps_ps) == len(charges_c) == len(cycles)):
+        raise MeasureError("steps, charges and cycle counts of unequal length")
+    if any(count < 1 or count != int(count) for count in cycles):
+        raise MeasureError("cycle counts must be whole and positive")
+    in_phase = [(charge, count) for step, charge, count in zip(steps_ps, charges_c, cycles) if step == 0]
+    if not in_phase:
+        raise MeasureError("no in-phase window for Q(0)")
+    per_cycle = sum(charge for charge, _ in in_phase) / sum(count for _, count in in_phase)
+    gains = []
+    for sign in (1, -1):
+        points = [(step, charge - count * per_cycle)
+                  for step, charge, count in zip(steps_ps, charges_c, cycles) if step * sign > 0]
+        if len(points) < 2:
+            raise MeasureError("the fit needs at least two steps of each sign")
+        coulombs_per_ps = sum(step * excess for step, excess in points) / sum(step ** 2 for step, _ in points)
+        gains.append(coulombs_per_ps * 1e12 * 1e6)
+    positive, negative = gains
+    worse = max((positive, negative), key=lambda gain: abs(gain - nominal_ua))
+    return positive, negative, worse
 
 
 def run_slope(folder):
-    rows = read_table(os.path.join(folder, "slope.dat"), 2)
-    return {"gain_ua": slope([row[0] for row in rows], [row[1] for row in rows])}
+    rows = read_table(os.path.join(folder, "slope.dat"), 3)
+    positive, negative, worse = slope(*zip(*rows))
+    return {"gain_pos_ua": positive, "gain_neg_ua": negative, "gain_ua": worse}
 
 
 # charge
@@ -205,15 +219,89 @@ def run_startup(folder):
     return {"rise_us": rise_time(need(values, "enable_s", path), need(values, "cross_s", path))}
 
 
+# enable toggle
+
+# settling band: charge per cycle within 1 fC (50 nA) of the settled in-phase charge,
+# which is the mean of the last five cycles of the run
+SETTLED_FC = 1.0
+SETTLED_CYCLES = 5
+
+
+def enable_peak(out_before, out_high, out_low):
+    """Larger excursion of OUT from its level before EN fell, signed, in mV."""
+    if out_high < out_low:
+        raise MeasureError("maximum of OUT below its minimum")
+    rise, fall = out_high - out_before, out_low - out_before
+    return (rise if abs(rise) >= abs(fall) else fall) * 1e3
+
+
+def settling_time(enable_rise_s, window_ends_s, charges_c, band_fc=SETTLED_FC, settled_cycles=SETTLED_CYCLES):
+    """Time from EN rising to the end of the last cycle whose charge is out of band, in us.
+
+    A cycle out of band among the last ones, which set the reference, means that the
+    pump has not settled within the run, which is an error.
+    """
+    if len(window_ends_s) != len(charges_c):
+        raise MeasureError("cycle columns of unequal length")
+    if len(window_ends_s) < 2 * settled_cycles:
+        raise MeasureError("too few cycles after EN rises")
+    if any(later <= earlier for earlier, later in zip(window_ends_s, window_ends_s[1:])):
+        raise MeasureError("cycle windows must follow each other")
+    if window_ends_s[0] <= enable_rise_s:
+        raise MeasureError("first cycle window ends before EN rises")
+    settled = sum(charges_c[-settled_cycles:]) / settled_cycles
+    outside = [index for index, charge in enumerate(charges_c) if abs(charge - settled) * 1e15 > band_fc]
+    if outside and outside[-1] >= len(charges_c) - settled_cycles:
+        raise MeasureError(f"charge per cycle not settled within {band_fc} fC by the end of the run")
+    settled_at = window_ends_s[outside[-1]] if outside else window_ends_s[0]
+    return (settled_at - enable_rise_s) * 1e6
+
+
+def enable_step(change_v, drift_v, drift_cycles, enabled_cycles):
+    """Change of OUT across the toggle in mV, less the drift in phase of the enabled cycles.
+
+    The drift per cycle is that of the settled pump at the end of the run. Without a
+    loop around it, the bench filter drifts by the in-phase charge of every cycle,
+    which is no part of the toggle.
+    """
+    if drift_cycles < 1 or enabled_cycles < 1:
+        raise MeasureError("cycle counts must be positive")
+    return (change_v - drift_v / drift_cycles * enabled_cycles) * 1e3
+
+
+def run_enable(folder):
+    path = os.path.join(folder, "enable.dat")
+    values = read_values(path)
+    names = ["en_fall_s", "en_rise_s", "out_before_v", "out_high_v", "out_low_v", "change_v", "drift_v",
+             "drift_cycles", "enabled_cycles"]
+    fall, rise, before, high, low, change, drift, drift_cycles, enabled_cycles = (
+        need(values, name, path) for name in names)
+    if rise <= fall:
+        raise MeasureError("EN rose before it fell")
+    ends, charges = zip(*read_table(os.path.join(folder, "enable_cycles.dat"), 2))
+    settle = settling_time(rise, ends, charges)
+    period = ends[1] - ends[0]
+    if rise + settle * 1e-6 > ends[-1] - (drift_cycles + 1) * period:
+        raise MeasureError("the pump settles after the drift window has begun")
+    return {
+        "step_mv": enable_step(change, drift, drift_cycles, enabled_cycles),
+        "change_mv": change * 1e3,
+        "drift_mv": drift / drift_cycles * enabled_cycles * 1e3,
+        "peak_mv": enable_peak(before, high, low),
+        "settle_us": settle,
+    }
+
+
 # stability
 
 def loop_gain(voltage_return, voltage_forward, probe_current):
     """Middlebrook's double injection at one frequency.
 
-    voltage_return and voltage_forward are the loop-side and amplifier-side voltages
-    of the probe source under voltage injection; probe_current is the current through
-    the probe from the loop side to the amplifier side under unit current injection
-    into the loop side.
+    voltage_return is the voltage on the side of the probe that the loop drives (the
+    return side), voltage_forward the one on the side that drives on into the loop,
+    both under voltage injection. probe_current is the current through the probe from
+    the return side to the forward side under unit current injection into the return
+    side.
     """
     if voltage_forward == 0 or probe_current == 0:
         raise MeasureError("probe reads zero")
@@ -228,8 +316,9 @@ def loop_gain(voltage_return, voltage_forward, probe_current):
 def phase_margin(frequencies, gains):
     """Phase margin in degrees at the first fall of |T| through 1.
 
-    The loop must be negative feedback: T is near positive real at the lowest
-    frequency, with |T| above 1.
+    The sweep must start where the loop is negative feedback with gain: Re(T) > 0
+    and |T| > 1 at the lowest frequency, so below the dominant pole. The phase is
+    followed continuously from there.
     """
     if len(frequencies) != len(gains) or len(frequencies) < 2:
         raise MeasureError("too few frequency points")
@@ -237,10 +326,10 @@ def phase_margin(frequencies, gains):
         raise MeasureError("frequencies must rise")
     if abs(gains[0]) <= 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
-    start_phase = math.degrees(cmath.phase(gains[0]))
-    if abs(start_phase) >= 90:
-        raise MeasureError(f"loop is not negative feedback (phase {start_phase:.0f} deg at the lowest frequency)")
-    phases = [start_phase]
+    if gains[0].real <= 0:
+        raise MeasureError(f"loop is not negative feedback at the lowest frequency (T = {gains[0]:.3g}); "
+                           "the sweep must start below the dominant pole")
+    phases = [math.degrees(cmath.phase(gains[0]))]
     for previous, gain in zip(gains, gains[1:]):
         step = math.degrees(cmath.phase(gain / previous))
         phases.append(phases[-1] + step)
@@ -264,15 +353,27 @@ def run_loop(folder, name):
             raise MeasureError(f"{name}: the two injections have different frequency grids")
         returned = complex(row_v[1], row_v[2])
         forward = complex(row_v[4], row_v[5])
-        # ngspice counts the probe current from its positive (amplifier) side
+        # ngspice counts the probe current from its positive (forward) side
         from_loop_side = -complex(row_i[1], row_i[2])
         frequencies.append(row_v[0])
         gains.append(loop_gain(returned, forward, from_loop_side))
-    return phase_margin(frequencies, gains)
+    try:
+        return phase_margin(frequencies, gains)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}")
+
+
+STATES = ("idle", "up", "dn")
 
 
 def run_stability(folder):
-    return {"op1_pm_deg": run_loop(folder, "op1"), "op2_pm_deg": run_loop(folder, "op2")}
+    figures = {}
+    for loop in ("op1", "op2"):
+        margins = {state: run_loop(folder, f"{loop}_{state}") for state in STATES}
+        figures[f"{loop}_pm_deg"] = min(margins.values())
+        for state in STATES:
+            figures[f"{loop}_pm_{state}_deg"] = margins[state]
+    return figures
 
 
 BENCHES = {
@@ -283,6 +384,7 @@ BENCHES = {
     "power": run_power,
     "startup": run_startup,
     "stability": run_stability,
+    "enable": run_enable,
 }
 
 

@@ -117,3 +117,72 @@ Ringing pump current
    integration. Against trapezoidal integration the in-phase charge moved by
    0.3 fC at most. Halving the largest time step to 25 ps moved the charge by
    0.1 fC and the slope by 1 %.
+
+Datasheet figures and how they are measured
+-------------------------------------------
+
+Some figures of the datasheet are not held to a row of the specification. Each
+is taken from its own bench at the three corners and at 0.7 V, 1.5 V and 2.3 V
+on OUT, on the schematic until the layouts exist. Figures are named
+``BENCH.NAME`` as the benches print them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Figure
+     - Name
+     - Bench, stimulus and window
+   * - Phase margin in each switch state
+     - ``stability.op1_pm_idle_deg``, ``op1_pm_up_deg``, ``op1_pm_dn_deg``,
+       and the same for op2
+     - bench/stability.spice, double injection from 1 mHz to 1 GHz with
+       both currents steered to DUMMY and OUT forced (idle), and with UP or
+       DN held and OUT on the loop filter. The rows pm_op1 and pm_op2 hold
+       the worst of the three states.
+   * - Peak excursion of OUT while disabled
+     - ``enable.peak_mv``
+     - bench/enable.spice, REF and FB in phase, OUT on the loop filter. EN
+       falls after eight cycles and stays low for 1 us. The figure is the
+       larger excursion of OUT from the level of C1's node over the last
+       cycle before EN fell, with its sign.
+   * - Settling after enable
+     - ``enable.settle_us``
+     - The same run, 1.5 us after EN rises. The figure is the time from EN
+       rising at the pin to the end of the last cycle whose charge is more
+       than 1 fC (50 nA over a cycle) away from the settled in-phase
+       charge, the mean of the last five cycles. A PLL should release FB
+       only after this time.
+   * - Pump current while OUT slews
+     - ``slew.up_ua``, ``slew.error_pct``, ``slew.n1_lag_mv``
+     - core, op1 and op2 as in the mismatch bench, UP held, OUT on the loop
+       filter from 0.6 V, so that OUT ramps at about 0.45 V/us. The current
+       into the filter is averaged over 100 mV around each output voltage
+       and compared with the static current of the mismatch bench there.
+       The lag is V(OUT) minus V(N1) at the same points. The same run with
+       DN held and OUT falling from 2.4 V gives ``slew.dn_ua``.
+   * - DUMMY error with a whole pump current in DUMMY
+     - ``dummy.error_up_mv``, ``dummy.error_dn_mv``,
+       ``dummy.cascode_margin_mv``
+     - core, op1 and op2 with UP held and then DN held, OUT forced and
+       swept from 0.7 V to 2.3 V in 50 mV steps. The error is the worst
+       \|V(DUMMY) - V(OUT)\|, and the margin is the least vds minus vdsat of
+       the main cascode, at every corner and at ss, 2.97 V, 100 C.
+   * - Charge of the first pulses after acquisition
+     - ``dummy.first_fc``, ``dummy.recover_ns``
+     - Whole circuit, OUT on the loop filter. FB is held low for 20 REF
+       cycles, so that UP is held and the sink draws from DUMMY, and then
+       runs in phase with REF. The figure is the largest difference of the
+       charge of the first ten cycles from the in-phase charge of cycles 30
+       to 33, and the recovery time is that until DUMMY stays within 1 mV
+       of OUT. The same run with REF held low covers DN.
+   * - Leakage into OUT while disabled
+     - ``leak.out_na``
+     - The whole circuit with EN, REF and FB low and OUT forced by a source.
+       The current into OUT is averaged over the last 200 ns of a 1 us
+       transient rather than taken from an operating point, which can leave
+       the latches of the PFD undecided. The worst case is expected at the
+       fast corner and 0.7 V, where the N1 park conducts most.
+
+The slew, dummy and leakage benches are not written yet. Their figures are
+printed only, and gate nothing.
