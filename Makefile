@@ -1,4 +1,5 @@
 CONFIG := signoff/needlepump.toml
+BLOCKS := signoff/op1.toml signoff/core.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -21,6 +22,7 @@ unit:
 signoff: layout
 	@echo "open items in signoff/pending:"
 	@sed 's/^/  /' signoff/pending
+	for config in $(BLOCKS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 test: unit signoff

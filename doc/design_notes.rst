@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first transistor cut was brought
-up, with its cause and its fix. All runs named here are of the schematic.
-Scratch runs are single decks of one block with the corner's models. Project
-runs are ``signoff sim signoff/needlepump.toml BENCH --corner CORNER``.
+Each entry is a design failure met while needlepump was brought up, with its
+cause and its fix. Runs are of the schematic unless they are called
+extracted, in which case core and op1 come from their drawn layouts. Scratch
+runs are single decks of one block with the corner's models. Project runs are
+``signoff sim signoff/needlepump.toml BENCH --corner CORNER``.
 
 Phase-frequency detector
 ------------------------
@@ -64,6 +65,50 @@ Slow settling after enable
    Fix: N1 is parked on OUT through a transmission gate while EN is low. The
    worst case is now about 0.8 us.
 
+Charge into OUT when EN fell
+   With N1 parked on OUT while disabled, GP rising to VDD at the falling edge
+   of EN pushed the charge of Cc through Rz and the park gate into OUT:
+   2.2 pC, a step of 53 mV on the bench filter, 156 mV to 170 mV of peak
+   excursion, and nothing returned when EN rose again (enable bench and a
+   scratch toggle deck, typical, 0.7 V to 2.3 V). Cause: the compensation
+   path stayed closed while GP moved. Fix: a switch in series with Cc that
+   opens with EN, while GP's pull-up and the bias switches run from a late
+   enable two inverters behind. The enable bench then read -0.03 mV to
+   -0.22 mV at typical.
+
+Shutdown order behind the compensation switch
+   The first compensation switch was a transmission gate between Rz and N1.
+   A fresh review of that change (design_review.rst, E1 to E5) showed that
+   the replica source and sink still turned off one after the other while
+   N1 was parked on OUT, so the sink drew 20 fC to 45 fC from OUT at each
+   falling edge, and that the node between Cc and Rz floated up to
+   OUT + Vsg, above VDD at the slow corner with OUT at 2.3 V, where it leaked
+   through the gate and the park into OUT. Fix: the switch moved to the GP
+   side of Cc, so the floating plate holds the last GP level inside the
+   rails. The replica switches now open with EN, from a fast inverter pair,
+   so N1 sees neither the source nor the sink while they turn off. The
+   enable bench reads -0.62 mV to +0.08 mV over the corners and output
+   voltages (schematic, CI run named in the README for the extracted
+   figure).
+
+Replica loop margin with UP held on the loop filter
+   The stability bench now also runs with UP or DN held and OUT on the loop
+   filter. With the source steered to OUT, GP reaches op1's inverting input
+   through the main source and OUT as well, which subtracts from the replica
+   path near the crossover and adds lag. At the fast corner the margin was
+   54.5 to 55.8 degrees with the netlists of the first cut, and 57.3 degrees
+   after the compensation switch. The drawn core and op1 took 5.6 degrees
+   more: 51.7 degrees at 1.9 V (extracted, scratch copy of the configuration
+   with both layouts). Cause: Rz of 12 kOhm sets the zero too high for the
+   inner path. A larger Cc did not help (58.7 degrees at 3 pF and 12 kOhm,
+   47.9 degrees at 3 pF and 10 kOhm, schematic, fast). Fix: Rz of 14 kOhm,
+   which gives 64.0 degrees at the fast corner and 73.4 degrees at the slow
+   corner (extracted, 0.7 V to 2.3 V). Rz cannot grow much further, because
+   at the slow corner, where op1's transconductance is highest, the loop
+   gain flattens near unity once Rz and the switch approach
+   1/gm1 + 1/gm_p: 15 kOhm and the switch gave 57.5 degrees there
+   (extracted, first layout).
+
 Operational amplifiers
 ----------------------
 
@@ -118,12 +163,101 @@ Ringing pump current
    0.3 fC at most. Halving the largest time step to 25 ps moved the charge by
    0.1 fC and the slope by 1 %.
 
+Held state runs away on the stability bench
+   With UP held, the replica loop makes the pump's output current follow the
+   sink's output conductance, a negative conductance of about 23 nS at the
+   fast corner and 0.7 V. On a bare inductor OUT therefore ran away slowly,
+   and the loop broken at N1 read a false margin near 45 degrees. Fix: op1
+   is broken at its output, which both paths pass through, and OUT is held
+   by 1 MH in parallel with 5 MOhm, which damps the runaway and leaves the
+   crossover region to the loop filter.
+
+Tail of a phase step in the slope bench
+   The in-phase cycle after a 1 ns step carries 1 % to 1.6 % of the step's
+   charge, and at the slow corner and 2.3 V a smaller part still reaches the
+   second and third cycles. Fitted on the step cycle alone, the gain read
+   about 0.2 uA low. Fix: each step's window spans the step cycle and two
+   in-phase cycles, less Q(0) for each cycle. A third cycle moves the gain by
+   a further 0.13 %.
+
+In-phase drift in the enable bench
+   Without a loop around it, the bench filter drifts by the in-phase charge
+   of each cycle, up to 1.3 mV over the 1.5 us after EN rises at the fast
+   corner and 0.7 V. Fix: the drift per cycle is read on C1's node over the
+   last 20 cycles and taken off the change for the 75 enabled cycles. The
+   literal change is printed as well.
+
+Runaway servo in the core bench
+   The first replica bench of core alone servoed GP with a current-controlled
+   source of 1e9 V/A. At the slow corner, with a fault applied, it converged
+   to a false operating point with GP at 1540 V and reported 7 %. Fix: a DC
+   sweep of GP with a measure of where the N1 current crosses zero, and an
+   operating point there. If the measure fails, the run is void.
+
+Layout
+------
+
+Thick-oxide gaps
+   A guard-ring row of op1 that mixed finger widths failed TGO.f in five
+   places where ThickGateOx was under 0.86 um wide. Magic grows the oxide
+   0.27 um around each high-voltage diffusion, and above a short finger it
+   left a hole whose strip to the ring was 0.84 um wide. A MASKHINTS_THKOX
+   property does not help, because Magic 8.3.629 writes it empty. Fix: one
+   finger width per row. Devices were re-fingered with their total W and L
+   unchanged (op1's tail, reference, sinks and NMOS cascodes, and core's
+   24 um mirror devices as four 6 um fingers).
+
+Guard-ring tie spacing
+   The metal1 pad of the via that ties each guard ring sat 0.4 um from the
+   ring corner, 0.17 um from the ring's side, against 0.18 um in M1.b. Fix:
+   moved to 0.6 um.
+
+Tracks of two columns shorted
+   With the rows of op1 in two columns and all tracks on metal3, a track of
+   each column reached into the lanes at almost the same height, and lvs
+   merged vbpc, mirror and vbn. Fix: the right column's tracks are on metal5,
+   with via4 to the metal4 lanes. core follows the same scheme.
+
+Minimum metal area
+   Pads of 0.3 um by 0.3 um on stacked vias failed M3.d and M4.d (under
+   0.144 um2) where no wire continued them. Fix: pads of 0.3 um by 0.5 um.
+
+Devices not placed
+   Calling ``magic::gencell_makecell`` after setting the box leaves the box in
+   the new device cell, so ``getcell`` placed nothing. Fix: each device cell
+   is made before the box is set.
+
+Wiring capacitance across Rz
+   The first layout of core ran the GP and N1 lanes side by side over about
+   200 um (12.8 fF between them, which bypasses Rz) and took GP the whole
+   height of the block to Cc below the rows. pm_op1 at the fast corner and
+   1.9 V fell from 57.3 degrees to 52.5 degrees (extracted core). Fix: Cc
+   and Rz above the NMOS column, empty lanes between GP, N1 and OUT, and the
+   GP and N1 devices at the lane ends of their rows. GP to N1 is now 1.3 fF.
+   About 34 fF of the 112 fF on GP is gate-to-well capacitance inside the
+   generated fingers and cannot be moved.
+
+Rz and Cc out of contact
+   After Rz was lengthened from 46 um to 53.7 um, its upper end no longer
+   reached the bottom-plate contact of Cc, and lvs found Cc's bottom plate
+   and one end of Rz on two nets. Cause: Cc was placed from the resistor's
+   centre, not from its end. Fix: Cc is placed from the resistor's upper
+   end.
+
+Circuit faults in a drawn block
+   A planted slip in the schematic of a drawn block leaves the extracted
+   layout as it was, so a row run on the extraction cannot catch it
+   (signoff: "no item of spec:replica_copy went from pass to fail"). Such a
+   slip is caught by lvs. The planted fault aimed at a row is therefore one
+   that lvs cannot see: op1's subcircuit line with its two inputs in the
+   wrong order, which the extraction inherits.
+
 Datasheet figures and how they are measured
 -------------------------------------------
 
 Some figures of the datasheet are not held to a row of the specification. Each
 is taken from its own bench at the three corners and at 0.7 V, 1.5 V and 2.3 V
-on OUT, on the schematic until the layouts exist. Figures are named
+on OUT, on the extracted core and op1. Figures are named
 ``BENCH.NAME`` as the benches print them.
 
 .. list-table::
@@ -186,3 +320,9 @@ on OUT, on the schematic until the layouts exist. Figures are named
 
 The slew, dummy and leakage benches are not written yet. Their figures are
 printed only, and gate nothing.
+
+Until the leakage bench exists, the leakage into OUT while disabled is known
+from one scratch DC sweep of the schematic at the fast corner (ff, 3.63 V,
+100 C) with EN, REF and FB low, which holds the PFD in reset. The IP sources
+62 pA into OUT at 0.7 V and 15 pA at 1.5 V, and sinks 7 pA at 2.3 V. On the
+bench filter that moves OUT by 1.4 mV per millisecond at 0.7 V.

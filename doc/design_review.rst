@@ -192,3 +192,136 @@ disabled were not checked by the reviewer.
        series with Rz that opens before GP rises would keep the charge on Cc.
        The step is to be stated in the datasheet.
      - enable-toggle bench, pending with the datasheet
+
+Findings on the first transistor cut
+------------------------------------
+
+A reviewer read the netlists and benches of the first cut and ran single
+decks of the schematic at the three corners and at ss, 2.97 V, 100 C and ff,
+3.63 V, -20 C. No binding row had failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - EN falling while locked pushed 1.8 pC to 2.7 pC into OUT, a 45 mV
+       to 55 mV step on the bench filter, and re-enabling did not return
+       it.
+     - serious
+     - A switch in series with Cc opens with EN, and every other shutdown
+       switch runs from a late enable behind it (revised after E1 to E5).
+       Leakage into OUT while disabled is stated in design_notes.rst.
+     - project row enable (enable bench, every corner, 0.7 V, 1.5 V,
+       2.3 V, at most 2 mV)
+   * - F2
+     - The phase-margin sweep started at 1 kHz, above op1's dominant pole,
+       and passed its sign check by 0.01 degree.
+     - serious
+     - The sweep starts at 1 mHz, and the loop's sign is judged by Re(T)
+       and \|T\| there.
+     - rows pm_op1 and pm_op2; unit tests with a dominant pole below the
+       old start and with positive feedback
+   * - F3
+     - With UP held and OUT slewing on the filter at the fast corner, the
+       pump sources 21.0 uA against 19.8 uA static, the Cc current that the
+       replica branch feeds through N1.
+     - minor
+     - None: it occurs during acquisition only. The figure and its bench
+       are defined in design_notes.rst for the datasheet.
+     - datasheet figure, pending with the datasheet
+   * - F4
+     - op2 holds DUMMY 40 mV to 76 mV off OUT with a whole pump current
+       steered into it, and at ss, 2.97 V, 100 C and 0.7 V the main
+       cascode then leaves saturation.
+     - minor
+     - None: in lock the error is under 0.2 mV. The figure, the cascode
+       margin and the charge of the first pulses after acquisition are
+       defined in design_notes.rst for the datasheet.
+     - datasheet figure, pending with the datasheet
+   * - F5
+     - The slope bench stepped back to back, so each step's window carried
+       the previous one's tail, and ran at the default tolerance.
+     - serious
+     - Each step is followed by two in-phase cycles and fitted against
+       Q(0) per sign, the worse sign is the figure, and the bench runs at
+       reltol 1e-5.
+     - row gain; unit tests of the per-sign fit in both orders
+   * - F6
+     - Stability was shown only with OUT forced by an ideal source. With UP
+       held and OUT on the filter, op1's return ratio has an inner path
+       through the main source and OUT.
+     - minor
+     - The stability bench also runs with UP held and DN held, OUT on the
+       loop filter, and the rows take the worst state. That state set the
+       margin at the fast corner and led to Rz of 14 kOhm.
+     - rows pm_op1 and pm_op2 (five output voltages, three corners)
+
+Findings on the compensation switch
+-----------------------------------
+
+The first repair of F1, a transmission gate between Rz and N1 with the other
+shutdown switches on a late enable, went to a fresh reviewer with only the
+specification, the plan and plan_changes.rst. The reviewer built the replica
+loop from the plan with the kit's devices and behavioural stand-ins for op1,
+op2 and the PFD, so its absolute figures are indicative. The gate itself
+opened 1 ns to 2 ns before GP moved, and its own injection netted to 0.4 fC
+or less over a toggle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The plan's text put the N1 park on the late enable, so the park would
+       still be closed for 1 ns to 2.2 ns when the gate closed on a node
+       0.74 V to 0.95 V above OUT (up to 62 fC into OUT).
+     - serious
+     - The netlist already drove the park from EN. The plan's text now
+       says so, and the park runs from the fast enable.
+     - project row enable
+   * - E2
+     - The late enable moves the sinks and the source in two phases, so
+       the replica sink drew 20 fC to 45 fC from OUT through the park at
+       each falling edge (2.13 mV at ss, 100 C, 2.3 V in the reviewer's
+       model).
+     - serious
+     - The replica switches open with EN from a fast inverter pair, so N1
+       is cut off from both before either turns off.
+     - project row enable
+   * - E3
+     - The node between Cc and Rz floats to OUT + Vsg, 0.28 V above VDD at
+       ss, 2.3 V, and leaks through the gate and the park into OUT (6.5 nA
+       at ss, 100 C, so 2 mV after 27 us of disable).
+     - serious
+     - The switch moved to the GP side of Cc, where the floating plate
+       keeps the last GP level, inside the rails.
+     - project row enable; leakage figure in design_notes.rst
+   * - E4
+     - The gate's resistance adds up to 12 % to Rz, which brings
+       Rz + gate close to 1/gm1 + 1/gm_p at the slow corner, where the
+       loop gain would flatten near unity.
+     - minor
+     - Checked on the circuit: the margin at the slow corner is 73.4
+       degrees or more with Rz of 14 kOhm and the switch (extracted).
+     - rows pm_op1 at the slow corner
+   * - E5
+     - The plan states no EN edge rate; with 30 ns edges the reviewer's
+       model moved OUT by about 3 mV.
+     - minor
+     - Every switch in core is now driven from the inverter on EN or from
+       the fast and late inverters behind it, so that inverter squares a
+       slow EN edge and the order holds. No run with slow EN edges has
+       been made; the datasheet is to state the edge rate of the bench.
+     - project row enable with the bench driver's edges; slow edges not
+       covered

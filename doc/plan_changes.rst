@@ -26,8 +26,8 @@ op2 carries the full pump current
 Miller capacitor for the measured op1
    op1 reaches 96 uS to 139 uS of transconductance over its input range, not
    the 190 uS that the plan assumed where both input pairs conduct. Cc is
-   2.5 pF (cap_cmim) in series with Rz of 12 kOhm (rppd), which puts the
-   crossover at 6 MHz to 11 MHz over the corners.
+   2.5 pF (cap_cmim) in series with Rz (rppd, 14 kOhm since the change
+   below).
 
 Start-up clamp detector
    A PMOS comparator with a 1.25 uA tail compares OUT with a one-sixteenth
@@ -44,20 +44,23 @@ N1 parked while disabled
    slew N1 back from a rail after EN rises, which cut the settling of GP after
    enable from about 1.2 us to 0.45 us to 0.8 us over the corners.
 
-Compensation switch and late enable
-   A transmission gate (xcomp_n, xcomp_p) in series with Rz, between Rz and
-   N1, opens as soon as EN falls. All other shutdown switches (GP pulled to
-   VDD, the mirror gate line, the cascode and clamp bias) run from a late
-   enable, two long-channel inverters a few nanoseconds behind EN. The Miller
-   path is therefore open before GP starts to rise, and the charge that GP
-   moving to VDD draws through Cc stays on the floating node between Cc and Rz
-   instead of flowing through the N1 park into OUT. While disabled, N1 is
-   still parked on OUT. When EN rises the gate closes again, Cc returns the
-   charge to N1 while GP comes down, and op1 settles the replica loop. The
-   gate (NMOS 4 um by 0.45 um, PMOS 8 um by 0.4 um) is sized to stay well
-   below Rz in resistance from 0.7 V to 2.3 V on N1, so Rz keeps setting the
-   zero. The late-enable inverters are NMOS 0.5 um and PMOS 1 um wide, both
-   2 um long, and drive about seven minimum-size switch gates.
+Compensation switch and enable order
+   A PMOS switch (8 um by 0.4 um) ties the top plate of Cc to GP, so Cc, Rz
+   and the switch are in series from GP to N1. It opens as soon as EN falls.
+   The replica switches, which used to be tied on, now open with EN as well,
+   and the N1 park (a transmission gate to OUT) closes with EN. All other
+   shutdown switches (GP pulled to VDD, the mirror gate line, the cascode and
+   clamp bias) run from a late enable, two long-channel inverters (NMOS 0.5 um
+   and PMOS 1 um wide, 2 um long) 1 ns to 3 ns behind EN. When EN falls, Cc
+   and N1 are therefore cut off before GP rises and before the replica source
+   and sink turn off one after the other. Cc keeps its charge, and its floating
+   top plate stays at the last GP level, inside the rails. While disabled, N1
+   sits on OUT through the park. When EN rises, the switches close again, GP
+   returns from VDD towards the stored plate level, and op1 settles the replica
+   loop, which takes 0.22 us to 0.28 us over the corners. The fast switch
+   signals come from a minimum inverter on EN and a second one of twice its
+   width. Rz is 14 kOhm (rppd), about 1.7/gm_p at typical, and the switch adds
+   about 1 kOhm in series.
 
 Frequency-detection bench
    The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF

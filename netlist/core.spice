@@ -4,9 +4,13 @@
 xen_p enb EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xen_n enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* fast enable, for the replica switches and the n1 park
+xen_fast_p en_fast enb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2
+xen_fast_n en_fast enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
 * late enable, a few ns behind EN, long channels for the delay
-* every shutdown switch but the compensation switch and the n1 park runs from it,
-* so that the compensation path is open before gp starts to rise
+* every shutdown switch but the compensation switch, the replica switches and the
+* n1 park runs from it, so that cc and n1 are cut off before gp starts to rise
 xlate_p en_late enb VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 xlate_n en_late enb VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 xlateb_p enb_late en_late VDD VDD sg13_hv_pmos w=1u l=2u ng=1
@@ -53,28 +57,31 @@ xdn_out OUT DN sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xdn_dummy DUMMY DNB sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * replica branch, each device a copy of its main one
+* the replica switches open with EN, so that n1 sees neither the source nor the sink
+* while they turn off one after the other
 xsource_replica replica_source_drain GP VDD VDD sg13_hv_pmos w=40u l=2.5u ng=4
-xup_replica N1 VSS replica_source_drain VDD sg13_hv_pmos w=4u l=0.4u ng=1
-xdn_replica N1 VDD replica_sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xup_replica N1 enb replica_source_drain VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xdn_replica N1 en_fast replica_sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xcascode_replica replica_sink_drain cascode_gate replica_sink_mid VSS sg13_hv_nmos w=40u l=1u ng=4
 xsink_replica replica_sink_mid mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 
-* miller compensation, 2.5 pf and 12 kohm
-* rz is about 1.5/gm of the source so that the zero stays in the left half plane at the fast corner
-xcc GP compensation cap_cmim w=41u l=41u
-xrz compensation rz_end VSS rppd w=1u l=46u b=0
+* miller compensation, 2.5 pf and 14 kohm
+* rz is about 1.7/gm of the source, which holds the margin at the fast corner with up
+* held on the loop filter and stays below 1/gm1 + 1/gm of the source at the slow corner,
+* where the loop gain would flatten near unity
+xcc cc_top compensation cap_cmim w=41u l=41u
+xrz compensation N1 VSS rppd w=1u l=53.7u b=0
 
-* compensation switch, open while disabled so that gp rising to vdd cannot push
-* the charge of cc through the n1 park into out
-* wide enough to stay well under rz from 0.7 v to 2.3 v on n1
-xcomp_n rz_end EN N1 VSS sg13_hv_nmos w=4u l=0.45u ng=1
-xcomp_p rz_end enb N1 VDD sg13_hv_pmos w=8u l=0.4u ng=1
+* compensation switch, open while disabled so that cc keeps its charge while gp rises
+* to vdd, and the floating plate stays at the last gp level, inside the rails
+* gp sits 1 v or more above vss, so a pmos alone conducts, about 1 kohm against rz
+xcomp_p cc_top enb GP VDD sg13_hv_pmos w=8u l=0.4u ng=1
 
 * sources off while disabled, minimum size
 * n1 is parked at out meanwhile, so that op1 need not slew it back from the rail after enable
 xgp_off GP en_late VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpark_n N1 enb OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xpark_p N1 EN OUT VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpark_p N1 en_fast OUT VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * start-up comparator, 1.25 ua tail
 * the out side is a quarter of the reference side, so it trips below the sink drain copy
