@@ -83,13 +83,18 @@ Shutdown order behind the compensation switch
    N1 was parked on OUT, so the sink drew 20 fC to 45 fC from OUT at each
    falling edge, and that the node between Cc and Rz floated up to
    OUT + Vsg, above VDD at the slow corner with OUT at 2.3 V, where it leaked
-   through the gate and the park into OUT. Fix: the switch moved to the GP
-   side of Cc, so the floating plate holds the last GP level inside the
-   rails. The replica switches now open with EN, from a fast inverter pair,
-   so N1 sees neither the source nor the sink while they turn off. The
-   enable bench reads -0.62 mV to +0.08 mV over the corners and output
-   voltages (schematic, CI run named in the README for the extracted
-   figure).
+   through the gate and the park into OUT. Fix: the replica switches open
+   with EN, from a fast inverter, and a PMOS switch on the GP side of Cc
+   keeps the floating plate inside the rails. A second review (G1 to G3)
+   then showed that the open GP switch leaks about 210 pA into the plate at
+   the fast corner, and with Rz tied to N1 that current reached OUT through
+   Cc and the park: 4.9 mV/ms on the bench filter, against 0.7 mV/ms for the
+   rest of the leakage. Fix: Rz is cut off from N1 by a transmission gate as
+   well, so the floating pair drifts without a path to OUT. Its own charge
+   injection at the edges of EN moves OUT by up to 13 mV for a few tens of
+   nanoseconds while disabled, mostly on C2, and the enable bench reads
+   -1.25 mV to -0.09 mV across the toggle (extracted, against -0.74 mV to
+   -0.04 mV with the GP switch alone).
 
 Replica loop margin with UP held on the loop filter
    The stability bench now also runs with UP or DN held and OUT on the loop
@@ -101,12 +106,15 @@ Replica loop margin with UP held on the loop filter
    more: 51.7 degrees at 1.9 V (extracted, scratch copy of the configuration
    with both layouts). Cause: Rz of 12 kOhm sets the zero too high for the
    inner path. A larger Cc did not help (58.7 degrees at 3 pF and 12 kOhm,
-   47.9 degrees at 3 pF and 10 kOhm, schematic, fast). Fix: Rz of 14 kOhm,
-   which gives 64.0 degrees at the fast corner and 73.4 degrees at the slow
-   corner (extracted, 0.7 V to 2.3 V). Rz cannot grow much further, because
-   at the slow corner, where op1's transconductance is highest, the loop
-   gain flattens near unity once Rz and the switch approach
-   1/gm1 + 1/gm_p: 15 kOhm and the switch gave 57.5 degrees there
+   47.9 degrees at 3 pF and 10 kOhm, schematic, fast). Fix: more
+   resistance between GP and N1. Rz of 14 kOhm with the GP switch alone gave
+   64.0 degrees at the fast corner and 73.4 degrees at the slow corner
+   (extracted, 0.7 V to 2.3 V). With the second switch at N1, Rz is
+   13.4 kOhm, which gives 62.6 degrees at the fast corner and 63.6 degrees
+   at the slow corner (extracted). The resistance cannot grow much further,
+   because at the slow corner, where op1's transconductance is highest, the
+   loop gain flattens near unity once Rz and the switches approach
+   1/gm1 + 1/gm_p: 15 kOhm and one switch gave 57.5 degrees there
    (extracted, first layout).
 
 Operational amplifiers
@@ -238,7 +246,7 @@ Wiring capacitance across Rz
    generated fingers and cannot be moved.
 
 Rz and Cc out of contact
-   After Rz was lengthened from 46 um to 53.7 um, its upper end no longer
+   After Rz was lengthened from 46 um, its upper end no longer
    reached the bottom-plate contact of Cc, and lvs found Cc's bottom plate
    and one end of Rz on two nets. Cause: Cc was placed from the resistor's
    centre, not from its end. Fix: Cc is placed from the resistor's upper
@@ -324,5 +332,7 @@ printed only, and gate nothing.
 Until the leakage bench exists, the leakage into OUT while disabled is known
 from one scratch DC sweep of the schematic at the fast corner (ff, 3.63 V,
 100 C) with EN, REF and FB low, which holds the PFD in reset. The IP sources
-62 pA into OUT at 0.7 V and 15 pA at 1.5 V, and sinks 7 pA at 2.3 V. On the
-bench filter that moves OUT by 1.4 mV per millisecond at 0.7 V.
+109 pA into OUT at 0.7 V and 32 pA at 1.5 V, and 4 pA at 2.3 V. On the bench
+filter that moves OUT by 2.5 mV per millisecond at 0.7 V. The transmission
+gate between Rz and N1 adds 47 pA of it at 0.7 V (62 pA without it).
+The leakage bench is to repeat the figure on the extracted circuit.

@@ -6,9 +6,12 @@ specification and the plan. Their findings R1 to R11 were fixed in the plan
 before the first circuit. A second reading of the plan added case S1. The
 changes made while the first transistor cut was brought up (plan_changes.rst)
 went through a fresh review of the same kind, whose findings are C1 onward.
+The first transistor cut was then read as a whole (F1 to F6), and each repair
+that changed the circuit went to a fresh reviewer again (E1 to E5, G1 to G4).
 
-Figures at typical are from the CI run of the schematic named in the README,
-unless a scratch run is named.
+In the tables of the plan and of the changed plan, figures at typical are from
+the CI run of the first cut (commit 666724d, schematic). Later figures name
+their run, and say extracted where core and op1 come from their layouts.
 
 Findings on the plan
 --------------------
@@ -304,16 +307,17 @@ or less over a toggle.
        ss, 2.3 V, and leaks through the gate and the park into OUT (6.5 nA
        at ss, 100 C, so 2 mV after 27 us of disable).
      - serious
-     - The switch moved to the GP side of Cc, where the floating plate
-       keeps the last GP level, inside the rails.
+     - A PMOS switch on the GP side of Cc keeps the floating plate inside
+       the rails, and a transmission gate at N1 (after G2) keeps the pair
+       away from OUT.
      - project row enable; leakage figure in design_notes.rst
    * - E4
      - The gate's resistance adds up to 12 % to Rz, which brings
        Rz + gate close to 1/gm1 + 1/gm_p at the slow corner, where the
        loop gain would flatten near unity.
      - minor
-     - Checked on the circuit: the margin at the slow corner is 73.4
-       degrees or more with Rz of 14 kOhm and the switch (extracted).
+     - Checked on the circuit: with Rz of 13.4 kOhm and both switches the
+       margin at the slow corner is 63.6 degrees or more (extracted).
      - rows pm_op1 at the slow corner
    * - E5
      - The plan states no EN edge rate; with 30 ns edges the reviewer's
@@ -325,3 +329,67 @@ or less over a toggle.
        been made; the datasheet is to state the edge rate of the bench.
      - project row enable with the bench driver's edges; slow edges not
        covered
+
+Findings on the revised compensation switches
+---------------------------------------------
+
+The revision (a PMOS switch between GP and Cc, the replica switches and the
+park on EN, Rz of 14 kOhm) went to a second fresh reviewer with only the
+specification, the plan and plan_changes.rst. The reviewer built the circuit
+from the plan with real devices for the pump, switches, park and enable
+chains, stand-ins for op1, op2, the PFD and the clamp, and compared each run
+with an identical copy that was never disabled. Toggles with fast edges moved
+OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
+6.3 fC or less, and start-up from a discharged filter took 1.22 us to 1.40 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - EN with slow edges: the park and the compensation and replica
+       switches share the same drive and conduct together while it
+       crosses, and the late enable fires first on a slow rising edge.
+       With 100 ns edges OUT moved by 3.1 mV at ff, 100 C, and with 1 us
+       edges by 9 mV to 24 mV. 20 ns edges held.
+     - serious
+     - None in the circuit yet. EN is specified with edges of 20 ns or
+       less (plan_changes.rst), as a CMOS output gives. A Schmitt input and
+       non-overlapping phases for the park and the switches would lift the
+       limit.
+     - project row enable with the bench driver's edges; slow edges not
+       covered by any run
+   * - G2
+     - The open GP switch leaks about 210 pA into the floating plate at
+       ff, 100 C, and with Rz tied to N1 that current reached OUT through
+       Cc and the park: 4.9 mV/ms, so 2 mV after 0.36 ms of disable.
+     - serious
+     - A transmission gate cuts Rz from N1 while disabled, so the floating
+       pair has no path to OUT. Rz went to 13.4 kOhm to keep the same
+       resistance between GP and N1.
+     - leakage figure in design_notes.rst; project row enable (1 us
+       disable); long disables not covered by any run
+   * - G3
+     - The plate does not keep its stored level when EN rises: the switch
+       closes while GP is still held at VDD, the plate follows GP, and N1
+       is kicked 0.5 V to 0.9 V above OUT before the loop settles in
+       191 ns to 251 ns.
+     - minor
+     - The description in plan_changes.rst was corrected. The park is open
+       by then, so the kick stays off OUT.
+     - project row enable (settle_us 0.28 us to 0.40 us)
+   * - G4
+     - The switch adds 1.43 kOhm to 1.55 kOhm at the slow corners, and with
+       Rz the loop gain flattens 2.3 dB above unity near 6 MHz at ss,
+       -20 C, so the margin depends on op1 poles that the plan does not
+       give.
+     - minor
+     - Checked on the circuit with the real op1: 63.6 degrees or more at
+       the slow corner with both switches (extracted).
+     - rows pm_op1 at the slow corner
+

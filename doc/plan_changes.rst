@@ -26,7 +26,7 @@ op2 carries the full pump current
 Miller capacitor for the measured op1
    op1 reaches 96 uS to 139 uS of transconductance over its input range, not
    the 190 uS that the plan assumed where both input pairs conduct. Cc is
-   2.5 pF (cap_cmim) in series with Rz (rppd, 14 kOhm since the change
+   2.5 pF (cap_cmim) in series with Rz (rppd, 13.4 kOhm since the change
    below).
 
 Start-up clamp detector
@@ -44,23 +44,29 @@ N1 parked while disabled
    slew N1 back from a rail after EN rises, which cut the settling of GP after
    enable from about 1.2 us to 0.45 us to 0.8 us over the corners.
 
-Compensation switch and enable order
-   A PMOS switch (8 um by 0.4 um) ties the top plate of Cc to GP, so Cc, Rz
-   and the switch are in series from GP to N1. It opens as soon as EN falls.
-   The replica switches, which used to be tied on, now open with EN as well,
-   and the N1 park (a transmission gate to OUT) closes with EN. All other
-   shutdown switches (GP pulled to VDD, the mirror gate line, the cascode and
-   clamp bias) run from a late enable, two long-channel inverters (NMOS 0.5 um
-   and PMOS 1 um wide, 2 um long) 1 ns to 3 ns behind EN. When EN falls, Cc
-   and N1 are therefore cut off before GP rises and before the replica source
-   and sink turn off one after the other. Cc keeps its charge, and its floating
-   top plate stays at the last GP level, inside the rails. While disabled, N1
-   sits on OUT through the park. When EN rises, the switches close again, GP
-   returns from VDD towards the stored plate level, and op1 settles the replica
-   loop, which takes 0.22 us to 0.28 us over the corners. The fast switch
-   signals come from a minimum inverter on EN and a second one of twice its
-   width. Rz is 14 kOhm (rppd), about 1.7/gm_p at typical, and the switch adds
-   about 1 kOhm in series.
+Compensation switches and enable order
+   Cc and Rz are cut off on both sides while disabled: a PMOS switch (8 um by
+   0.4 um) ties the top plate of Cc to GP, and a transmission gate (NMOS 4 um
+   by 0.45 um, PMOS 8 um by 0.4 um) ties the far end of Rz to N1. Both open as
+   soon as EN falls. The replica switches, which used to be tied on, now open
+   with EN as well, and the N1 park (a transmission gate to OUT) closes with
+   EN. All other shutdown switches (GP pulled to VDD, the mirror gate line,
+   the cascode and clamp bias) run from a late enable, two long-channel
+   inverters (NMOS 0.5 um and PMOS 1 um wide, 2 um long) a few nanoseconds
+   behind EN. When EN falls, Cc and N1 are therefore cut off before GP rises
+   and before the replica source and sink turn off one after the other. Cc
+   keeps the voltage across it. Leakage of the open GP switch lifts the
+   floating pair towards VDD, but it cannot reach N1 or OUT. While disabled,
+   N1 sits on OUT through the park. When EN rises, the switches close while GP
+   is still held at VDD, so N1 is kicked by up to about 0.9 V and op1 settles
+   the replica loop in 0.28 us to 0.40 us over the corners. The park is open
+   by then, so the kick does not reach OUT. Every switch in core is driven
+   from the inverter on EN (enb) or from the inverters behind it: a fast one
+   of twice its width (en_fast) and the late pair. EN must have edges of
+   20 ns or less, because a slower edge lets the park and the compensation
+   and replica switches conduct together. Rz is 13.4 kOhm (rppd). With the
+   two switches in series, the resistance between GP and N1 is about
+   1.7/gm_p at typical.
 
 Frequency-detection bench
    The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF

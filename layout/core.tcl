@@ -8,7 +8,7 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # rz with the EXTBlock layer that Magic does not write; the cell is read back
 # from the patched gds as it stands
-set rz_length 53.7
+set rz_length 51.4
 set raw [magic::gencell_makecell sg13g2::rppd w 1 l $rz_length bar 0 guard 0]
 load $raw
 gds write ${raw}_raw.gds
@@ -36,7 +36,7 @@ set ports {UP UPB DN DNB OUT DUMMY GP N1 IBIAS EN BIAS1 BIAS2 VDD VSS}
 set lanes {
     UP UPB source_drain replica_source_drain clamp_source comparator_tail
     EN enb en_fast en_late enb_late detect clampb clamp bias_pmos
-    VDD - cc_top GP - - - N1 - - - OUT - DUMMY VSS
+    VDD - cc_top GP - - - N1 rz_end - - OUT - DUMMY VSS
     cascode_gate sink_reference clamp_sink IBIAS mirror_gate BIAS1 BIAS2
     sink_drain replica_sink_drain sink_mid replica_sink_mid DN DNB
 }
@@ -209,6 +209,7 @@ set pc {
 }
 set pd {
     {xcomp_p 8 0.4 cc_top enb GP}
+    {xcomp_n1_p 8 0.4 rz_end enb N1}
 }
 set pe {
     {xcomparator_tail 2 2 comparator_tail bias_pmos VDD}
@@ -279,6 +280,7 @@ set nc {
     {xmirror_end_2 6 4 VSS VSS VSS}
 }
 set nd {
+    {xcomp_n1_n 4 0.45 rz_end en_fast N1}
     {xclampb_n 4 0.5 clampb detect VSS}
     {xclamp_switch 4 0.45 GP clamp clamp_sink}
 }
@@ -315,7 +317,7 @@ foreach {name instances} [list na $na nb $nb nd $nd nh $nh nc $nc ne $ne nf $nf 
     set y [expr {[row $name nmos VSS metal5 $x $y $instances] - $row_gap}]
 }
 
-# rz above the nmos column, its lower end on n1; its upper end and the
+# rz above the nmos column, its lower end on rz_end; its upper end and the
 # bottom plate of cc meet on metal5
 set lower_end 1.2
 set resistor_x [expr {$lanes_right + 4.0}]
@@ -323,9 +325,9 @@ set resistor_y [expr {$lower_end + $rz_length / 2 + 0.24}]
 box values [um $resistor_x] [um $resistor_y] [um $resistor_x] [um $resistor_y]
 getcell $resistor child 0 0
 identify xrz
-rect metal2 [expr {[lane_x N1] - 0.15}] [expr {$lower_end - 0.15}] [expr {$resistor_x + 0.3}] [expr {$lower_end + 0.15}]
-stack metal2 metal4 [lane_x N1] $lower_end
-dict lappend reach N1 $lower_end
+rect metal2 [expr {[lane_x rz_end] - 0.15}] [expr {$lower_end - 0.15}] [expr {$resistor_x + 0.3}] [expr {$lower_end + 0.15}]
+stack metal2 metal4 [lane_x rz_end] $lower_end
+dict lappend reach rz_end $lower_end
 
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 41 l 41]
 set capacitor_x [expr {$resistor_x + 3.0 + 21.1}]

@@ -65,17 +65,20 @@ xdn_replica N1 en_fast replica_sink_drain VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xcascode_replica replica_sink_drain cascode_gate replica_sink_mid VSS sg13_hv_nmos w=40u l=1u ng=4
 xsink_replica replica_sink_mid mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 
-* miller compensation, 2.5 pf and 14 kohm
-* rz is about 1.7/gm of the source, which holds the margin at the fast corner with up
-* held on the loop filter and stays below 1/gm1 + 1/gm of the source at the slow corner,
-* where the loop gain would flatten near unity
+* miller compensation, 2.5 pf and 13.4 kohm
+* rz and both switches come to about 1.7/gm of the source, which holds the margin at
+* the fast corner with up held on the loop filter and stays below 1/gm1 + 1/gm of the
+* source at the slow corner, where the loop gain would flatten near unity
 xcc cc_top compensation cap_cmim w=41u l=41u
-xrz compensation N1 VSS rppd w=1u l=53.7u b=0
+xrz compensation rz_end VSS rppd w=1u l=51.4u b=0
 
-* compensation switch, open while disabled so that cc keeps its charge while gp rises
-* to vdd, and the floating plate stays at the last gp level, inside the rails
-* gp sits 1 v or more above vss, so a pmos alone conducts, about 1 kohm against rz
+* compensation switches, open while disabled, so that cc keeps its charge while gp
+* rises to vdd and the leakage that lifts the floating plate cannot reach n1 and out
+* gp sits 1 v or more above vss, so a pmos alone conducts there, 0.6 kohm to 1.5 kohm
+* n1 spans the output range, so its side needs both devices, 0.4 kohm to 1.4 kohm
 xcomp_p cc_top enb GP VDD sg13_hv_pmos w=8u l=0.4u ng=1
+xcomp_n1_n rz_end en_fast N1 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xcomp_n1_p rz_end enb N1 VDD sg13_hv_pmos w=8u l=0.4u ng=1
 
 * sources off while disabled, minimum size
 * n1 is parked at out meanwhile, so that op1 need not slew it back from the rail after enable
