@@ -19,11 +19,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on FAIL or ERROR; OPEN means every miss is in signoff/pending
+# the drawn blocks run beside the whole circuit, whose benches keep every core busy;
+# the logs are printed when all three are done, the whole circuit's last
+RUNS := $(BLOCKS) $(CONFIG)
 signoff: layout
 	@echo "open items in signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	for config in $(BLOCKS); do signoff run $$config || exit 1; done
-	signoff run $(CONFIG)
+	@mkdir -p build && rm -f build/*.signoff.log build/*.signoff.rc
+	@for config in $(RUNS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config >build/$$name.signoff.log 2>&1; echo $$? >build/$$name.signoff.rc) & \
+	done; \
+	wait; status=0; \
+	for config in $(RUNS); do \
+		name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+		[ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

@@ -6,7 +6,7 @@ needlepump enable toggle in mid-operation, REF and FB in phase
 
 * en falls between two ref edges after eight cycles, stays low for toff, and the run
 * ends trest after it rises
-.param per=20n t0=5n tfall={t0+8*per+10n} toff=1u trest=1.5u
+.param per=20n t0=5n tfall={t0+8*per+10n} toff=0.5u trest=1u
 .param trise={tfall+toff}
 
 vdd vdd 0 {vdd}

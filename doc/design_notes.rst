@@ -192,7 +192,8 @@ In-phase drift in the enable bench
    Without a loop around it, the bench filter drifts by the in-phase charge
    of each cycle, up to 1.3 mV over the 1.5 us after EN rises at the fast
    corner and 0.7 V. Fix: the drift per cycle is read on C1's node over the
-   last 20 cycles and taken off the change for the 75 enabled cycles. The
+   last 20 cycles and taken off the change for the enabled cycles (50 since
+   the bench was shortened to a 0.5 us disable and 1 us after it). The
    literal change is printed as well.
 
 Runaway servo in the core bench
@@ -285,12 +286,12 @@ on OUT, on the extracted core and op1. Figures are named
    * - Peak excursion of OUT while disabled
      - ``enable.peak_mv``
      - bench/enable.spice, REF and FB in phase, OUT on the loop filter. EN
-       falls after eight cycles and stays low for 1 us. The figure is the
+       falls after eight cycles and stays low for 0.5 us. The figure is the
        larger excursion of OUT from the level of C1's node over the last
        cycle before EN fell, with its sign.
    * - Settling after enable
      - ``enable.settle_us``
-     - The same run, 1.5 us after EN rises. The figure is the time from EN
+     - The same run, 1 us after EN rises. The figure is the time from EN
        rising at the pin to the end of the last cycle whose charge is more
        than 1 fC (50 nA over a cycle) away from the settled in-phase
        charge, the mean of the last five cycles. A PLL should release FB

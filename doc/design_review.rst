@@ -372,7 +372,7 @@ OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
      - A transmission gate cuts Rz from N1 while disabled, so the floating
        pair has no path to OUT. Rz went to 13.4 kOhm to keep the same
        resistance between GP and N1.
-     - leakage figure in design_notes.rst; project row enable (1 us
+     - leakage figure in design_notes.rst; project row enable (0.5 us
        disable); long disables not covered by any run
    * - G3
      - The plate does not keep its stored level when EN rises: the switch

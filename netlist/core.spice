@@ -4,12 +4,13 @@
 xen_p enb EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xen_n enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* fast enable, for the replica switches and the n1 park
+* fast enable for the compensation and replica switches and the n1 park, twice the
+* minimum inverter for a sharp edge into about 15 fF of switch gates
 xen_fast_p en_fast enb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2
 xen_fast_n en_fast enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * late enable, a few ns behind EN, long channels for the delay
-* every shutdown switch but the compensation switch, the replica switches and the
+* every shutdown switch but the compensation switches, the replica switches and the
 * n1 park runs from it, so that cc and n1 are cut off before gp starts to rise
 xlate_p en_late enb VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 xlate_n en_late enb VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1

@@ -20,61 +20,69 @@ needlepump is a tri-state phase-frequency detector and differential charge pump 
 |---|---|---|
 | REF | input | reference clock, 50 MHz, CMOS levels |
 | FB | input | divided VCO clock, same levels |
-| EN | input | enable, active high; low holds the PFD in reset, turns the pump and both amplifiers off and leaves OUT at high impedance |
+| EN | input | enable, active high, CMOS levels with edges of 20 ns or less; low holds the PFD in reset, turns the pump and both amplifiers off and leaves OUT at high impedance, with Cc cut off so that OUT keeps its level |
 | IBIAS | input | 20 uA sourced into the pin, taken by a diode-connected NMOS |
 | OUT | output | pump output to the loop filter, 0.7 V to 2.3 V |
 | VDD, VSS | supply | 2.97 V to 3.63 V |
 
 ## Results
 
-Figures from the CI run of commit 666724d (`make test` in a clean clone, 2026-12-19), taken from the run's spec/table.md. Every figure is of the schematic: no block is drawn yet, so the rows that the specification states on the extracted layout are held to the schematic for now. The model is not built yet.
+Figures from the CI run of commit ca67f90 (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every row below is of the extracted core and op1. The model is not built yet.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
+RESULTS_TABLE
+
+The mismatch rows without samples show the systematic error of the replica loop alone. signoff/pending lists what is still open: the model and its row, the planted fault that moves a figure of the model, the PVT record outside CI, and the datasheet.
+
+### Drawn blocks
+
+| Block | Cell area | Wiring | drc, lvs, pex | Own row (project's) | Worst over the corners |
 |---|---|---|---|---|---|
-| function_typical: pull toward the faster clock, FB 46/51 and 56/51 of REF | at least 9 uA | 9.83 uA | typical | 9.83 | met, schematic |
-| function: the same at every corner | at least 9 uA | 9.79 uA | slow | 9.79 to 9.88 | met, schematic |
-| startup: EN rising to OUT at 0.7 V from 0 V | at most 3 us | 1.48 us | slow | 1.31 to 1.48 | met, schematic |
-| startup_mc: the same, 10 mismatch samples | at most 3 us | 1.41 us | typical, sample 5 | 1.37 to 1.41 | met, schematic |
-| mismatch: worst \|Iup-Idn\|/Icp, 0.7 V to 2.3 V | at most 2 % | 0.00017 % | fast | 0.00009 to 0.00017 | met, schematic |
-| mismatch_mc: signed at 1.5 V, mean -/+ 3 sigma of 30 samples | -4 % to 4 % | -2.52 % | typical | -2.52 to 2.33 | met, schematic |
-| charge: net charge per cycle in phase, 0.7, 1.5, 2.3 V | -10 fC to 10 fC | 0.57 fC | slow, 2.3 V | -0.49 to 0.57 | met, schematic |
-| gain: charge-versus-phase slope, 0.7, 1.5, 2.3 V | 18 uA to 22 uA | 19.19 uA | slow, 2.3 V | 19.19 to 19.67 | met, schematic |
-| pm_op1: replica loop, 0.7 V to 2.3 V | at least 55 deg | 68.9 deg | fast, 2.3 V | 68.9 to 100.6 | met, schematic |
-| pm_op2: dummy buffer, 0.7 V to 2.3 V | at least 55 deg | 64.2 deg | fast, 2.3 V | 64.2 to 78.6 | met, schematic |
-| power: supply power, 50 MHz in phase | at most 1.1 mW | 0.80 mW | typical | 0.80 | met, schematic |
-| model_agreement: model against extracted mismatch curve | at most 0.5 pp | | | | open, model not built |
-| spo (stretch): static phase offset of the model's lock transient | none | | | | not measured, model not built |
-| mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00017 % | fast | | met without mismatch samples, schematic |
-| mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.0010 % | fast | | met without mismatch samples, schematic |
+| op1 | 4055 um2 | 291.5 fF | passed | open-loop DC gain at 1.5 V, loaded as in core, at least 70 dB | 76.9 dB (fast) |
+| core | 36956 um2 | 900 fF | passed | replica against main copies of source and sink at 1.5 V, at most 0.5 % | 0.0010 % (fast) |
 
-The mismatch rows without samples show the systematic error of the replica loop alone. With mismatch, one sigma at 1.5 V is 0.81 %, and the worst of the 30 samples reaches 1.55 %. signoff/pending lists what is still open: the model and its row, the layouts of core and op1, the planted faults, the PVT record outside CI, and the datasheet.
+Planted faults, each a patch under tests/faults/ that signoff applies to a copy, were all caught in that run:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| op1_layout_swap.patch | gate taps of two input-pair fingers exchanged in layout/op1.tcl | lvs of op1 |
+| core_layout_replica_drain.patch | one replica-sink finger tapped to the main sink's node in layout/core.tcl | lvs of core |
+| core_circuit_replica_width.patch | replica sink written at a quarter of its width in netlist/core.spice | lvs of core |
+| op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch |
+
+![core layout](doc/core_layout.png)
+
+![op1 layout](doc/op1_layout.png)
+
+The pictures are made by `make pictures` (layout/render.py) from the layouts that `make layout` builds.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | pfd | netlist/pfd.spice | two static CMOS flip-flops with reset, a reset path that delays only the assertion of reset, two single-to-differential converters with cross-coupled alignment inverters |
-| core | netlist/core.spice | bias mirror and wide-swing cascode bias, main and replica branches, steering switches, Miller compensation of the replica loop, start-up clamp, EN switches |
-| op1 | netlist/op1.spice | complementary-input folded-cascode OTA, about 25 uA, closing the replica loop |
+| core | netlist/core.spice, layout/core.tcl | bias mirror and wide-swing cascode bias, main and replica branches, steering switches, Miller compensation of the replica loop with its switches, start-up clamp, EN switches; drawn with the mirror devices and the sources in common-centroid rows |
+| op1 | netlist/op1.spice, layout/op1.tcl | complementary-input folded-cascode OTA, about 25 uA, closing the replica loop; drawn with its pairs common-centroid |
 | op2 | netlist/op2.spice | the same topology at about 88 uA, with 2 pF on its output, as the buffer that holds DUMMY |
 | needlepump | netlist/needlepump.spice | the top level with the estimated wire loads between blocks |
 | lf | netlist/lf.spice | bench load: 40 pF in series with 10 kOhm, in parallel with 4 pF (cap_cmim and rppd) |
 
-The benches in bench/ are plain ngspice decks. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it.
+The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it.
 
 ## Tools
 
-The project needs these tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest (installed by `.ci/run`), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
+The project needs these tools of the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest and the klayout module (`.ci/run` installs either where it is missing), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. For the drawn blocks (signoff/core.toml, signoff/op1.toml) it also runs the kit's DRC, netgen LVS and Magic's extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
-| `make test` | everything CI runs: the tests of the measurement code, then `signoff run signoff/needlepump.toml`, whole |
+| `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
+| `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
+| `make test` | everything CI runs: the tests of the measurement code, the layouts, then `signoff run` on signoff/op1.toml, signoff/core.toml and signoff/needlepump.toml, each whole |
 
-CI (`.ci/run`) installs pytest and calls `make test`. The CI run above took 258 s of wall time on 8 cores (4.3 minutes, against an aim of 30 minutes).
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. CI_TIME_SENTENCE
 
 ## Documents
 
-doc/design_review.rst holds the findings of the reviews of the plan and of its later changes, with the row or run that covers each. doc/plan_changes.rst lists where the circuit departs from the plan. doc/design_notes.rst records each design failure met so far, with its cause and fix.
+doc/design_review.rst holds the findings of the reviews of the plan, of the first transistor cut and of the later changes, with the row or run that covers each. doc/plan_changes.rst lists where the circuit departs from the plan. doc/design_notes.rst records each design failure met so far, with its cause and fix, and how the datasheet figures that no row holds are to be measured.
