@@ -92,9 +92,11 @@ Shutdown order behind the compensation switch
    rest of the leakage. Fix: Rz is cut off from N1 by a transmission gate as
    well, so the floating pair drifts without a path to OUT. Its own charge
    injection at the edges of EN moves OUT by up to 13 mV for a few tens of
-   nanoseconds while disabled, mostly on C2, and the enable bench reads
-   -1.25 mV to -0.09 mV across the toggle (extracted, against -0.74 mV to
-   -0.04 mV with the GP switch alone).
+   nanoseconds while disabled, mostly on C2. Across the toggle the enable
+   bench read -1.25 mV to -0.09 mV with both switches against -0.74 mV to
+   -0.04 mV with the GP switch alone (extracted, 1 us disable). With the
+   bench shortened to a 0.5 us disable it reads -0.94 mV to +0.13 mV (CI
+   run named in the README).
 
 Replica loop margin with UP held on the loop filter
    The stability bench now also runs with UP or DN held and OUT on the loop

@@ -27,9 +27,26 @@ needlepump is a tri-state phase-frequency detector and differential charge pump 
 
 ## Results
 
-Figures from the CI run of commit ca67f90 (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every row below is of the extracted core and op1. The model is not built yet.
+Figures from the CI run of commit b7e8bbf (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. The model is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| function_typical: pull toward the faster clock, FB 46/51 and 56/51 of REF | at least 9 uA | 9.79 uA | typical | 9.79 | met, extracted |
+| function: the same at every corner | at least 9 uA | 9.75 uA | slow | 9.75 to 9.84 | met, extracted |
+| startup: EN rising to OUT at 0.7 V from 0 V | at most 3 us | 1.59 us | slow | 1.36 to 1.59 | met, extracted |
+| startup_mc: the same, 10 mismatch samples | at most 3 us | 1.52 us | typical, sample 2 | 1.48 to 1.52 | met, extracted |
+| mismatch: worst \|Iup-Idn\|/Icp, 0.7 V to 2.3 V | at most 2 % | 0.00011 % | typical | 0.00007 to 0.00011 | met, extracted |
+| mismatch_mc: signed at 1.5 V, mean -/+ 3 sigma of 30 samples | -4 % to 4 % | -2.76 % | typical | -2.76 to 2.75 | met, extracted |
+| charge: net charge per cycle in phase, 0.7, 1.5, 2.3 V | -10 fC to 10 fC | 1.18 fC | typical, 2.3 V | -0.83 to 1.18 | met, extracted |
+| gain: charge-versus-phase slope, worse sign, 0.7, 1.5, 2.3 V | 18 uA to 22 uA | 19.45 uA | fast, 2.3 V | 19.45 to 19.77 | met, extracted |
+| pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.6 deg | fast, 1.9 V | 62.6 to 97.2 | met, extracted |
+| pm_op2: dummy buffer, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 61.8 deg | fast, 0.7 V | 61.8 to 79.0 | met, extracted |
+| power: supply power, 50 MHz in phase | at most 1.1 mW | 0.81 mW | typical | 0.81 | met, extracted |
+| enable (project's own): change of OUT across an EN toggle, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.94 mV | fast, 0.7 V | -0.94 to 0.13 | met, extracted |
+| model_agreement: model against extracted mismatch curve | at most 0.5 pp | | | | open, model not built |
+| spo (stretch): static phase offset of the model's lock transient | none | | | | not measured, model not built |
+| mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00011 % | typical | | met without mismatch samples, extracted |
+| mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.00086 % | fast | | met without mismatch samples, extracted |
 
 The mismatch rows without samples show the systematic error of the replica loop alone. signoff/pending lists what is still open: the model and its row, the planted fault that moves a figure of the model, the PVT record outside CI, and the datasheet.
 
@@ -70,7 +87,7 @@ The benches in bench/ are plain ngspice decks. Besides the benches of the specif
 
 ## Tools
 
-The project needs these tools of the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest and the klayout module (`.ci/run` installs either where it is missing), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. For the drawn blocks (signoff/core.toml, signoff/op1.toml) it also runs the kit's DRC, netgen LVS and Magic's extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
+The project needs these tools of the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest and the klayout module (`.ci/run` installs pytest, and the klayout module where it is missing), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. For the drawn blocks (signoff/core.toml, signoff/op1.toml) it also runs the kit's DRC, netgen LVS and Magic's extraction. Each configuration ends with its own verdict, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending. `make test` prints the verdicts of op1 and core first and that of the whole circuit last.
 
 ## Commands
 
@@ -81,7 +98,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
 | `make test` | everything CI runs: the tests of the measurement code, the layouts, then `signoff run` on signoff/op1.toml, signoff/core.toml and signoff/needlepump.toml, each whole |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. CI_TIME_SENTENCE
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1552 s of wall time on 8 cores (25.9 minutes, against an aim of 30 minutes).
 
 ## Documents
 
