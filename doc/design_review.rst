@@ -382,7 +382,7 @@ OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
      - minor
      - The description in plan_changes.rst was corrected. The park is open
        by then, so the kick stays off OUT.
-     - project row enable (settle_us 0.28 us to 0.40 us)
+     - project row enable (settle_us 0.30 us to 0.40 us, extracted)
    * - G4
      - The switch adds 1.43 kOhm to 1.55 kOhm at the slow corners, and with
        Rz the loop gain flattens 2.3 dB above unity near 6 MHz at ss,

@@ -59,7 +59,7 @@ Compensation switches and enable order
    floating pair towards VDD, but it cannot reach N1 or OUT. While disabled,
    N1 sits on OUT through the park. When EN rises, the switches close while GP
    is still held at VDD, so N1 is kicked by up to about 0.9 V and op1 settles
-   the replica loop in 0.28 us to 0.40 us over the corners. The park is open
+   the replica loop in 0.30 us to 0.40 us over the corners. The park is open
    by then, so the kick does not reach OUT. Every switch in core is driven
    from the inverter on EN (enb) or from the inverters behind it: a fast one
    of twice its width (en_fast) and the late pair. EN must have edges of
