@@ -66,7 +66,7 @@ iinj2_dn 0 dummy_dn dc 0 ac 0
 set num_threads=1
 
 * the three copies share only ideal sources, so they are injected together
-* the sweep starts three decades below the dominant pole of op1 (near 0.2 hz)
+* the sweep starts more than two decades below the dominant pole of op1 (near 0.2 hz)
 alter @vprobe1_idle[acmag] = 1
 alter @vprobe1_up[acmag] = 1
 alter @vprobe1_dn[acmag] = 1

@@ -198,6 +198,16 @@ In-phase drift in the enable bench
    the bench was shortened to a 0.5 us disable and 1 us after it). The
    literal change is printed as well.
 
+CI over its time aim
+   With the slope bench isolating its steps at the tighter tolerance, the
+   held states in the stability bench, the enable bench and the extracted
+   blocks, the first whole CI run took 1913 s on 8 cores, against an aim of
+   30 minutes. About 13,700 s of simulation kept all eight cores busy.
+   Fix: the enable bench disables for 0.5 us and reads 1 us after EN rises
+   (the settling takes at most 0.40 us), the start-up run ends just past its
+   3 us limit, and the drawn blocks are signed off beside the whole circuit.
+   The next CI run took 1552 s.
+
 Runaway servo in the core bench
    The first replica bench of core alone servoed GP with a current-controlled
    source of 1e9 V/A. At the slow corner, with a fault applied, it converged

@@ -64,9 +64,9 @@ Compensation switches and enable order
    from the inverter on EN (enb) or from the inverters behind it: a fast one
    of twice its width (en_fast) and the late pair. EN must have edges of
    20 ns or less, because a slower edge lets the park and the compensation
-   and replica switches conduct together. Rz is 13.4 kOhm (rppd). With the
-   two switches in series, the resistance between GP and N1 is about
-   1.7/gm_p at typical.
+   and replica switches conduct together. Rz is 13.4 kOhm (rppd), about
+   1.7/gm_p at typical, and the two switches add 1 kOhm to 3 kOhm in series
+   over the corners and output range.
 
 Frequency-detection bench
    The whole-circuit bench runs FB at 46/51 and then at 56/51 of the REF

@@ -67,9 +67,10 @@ xcascode_replica replica_sink_drain cascode_gate replica_sink_mid VSS sg13_hv_nm
 xsink_replica replica_sink_mid mirror_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 
 * miller compensation, 2.5 pf and 13.4 kohm
-* rz and both switches come to about 1.7/gm of the source, which holds the margin at
-* the fast corner with up held on the loop filter and stays below 1/gm1 + 1/gm of the
-* source at the slow corner, where the loop gain would flatten near unity
+* rz is about 1.7/gm of the source, and the two switches below add 1 kohm to 3 kohm;
+* that holds the margin at the fast corner with up held on the loop filter and stays
+* below 1/gm1 + 1/gm of the source at the slow corner, where the loop gain would
+* flatten near unity
 xcc cc_top compensation cap_cmim w=41u l=41u
 xrz compensation rz_end VSS rppd w=1u l=51.4u b=0
 
