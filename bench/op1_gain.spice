@@ -14,7 +14,7 @@ xsource_replica n1 out vdd vdd sg13_hv_pmos w=40u l=2.5u ng=4
 vsource_drain source_drain 0 1.5
 vn1 n1 0 1.5
 xcc out compensation cap_cmim w=41u l=41u
-xrz compensation n1 0 rppd w=1u l=46u b=0
+xrz compensation n1 0 rppd w=1u l=51.4u b=0
 
 * feedback for the operating point only, which puts out at the gp level
 * at 0.1 hz lfeedback and cfeedback pass about 1e-15 of out back to inn, and the

@@ -271,7 +271,39 @@ Circuit faults in a drawn block
    (signoff: "no item of spec:replica_copy went from pass to fail"). Such a
    slip is caught by lvs. The planted fault aimed at a row is therefore one
    that lvs cannot see: op1's subcircuit line with its two inputs in the
-   wrong order, which the extraction inherits.
+   wrong order, which the extraction inherits. The fault in the model's path
+   is a slip carried into both views (the replica source entered and drawn
+   at 2 um instead of 2.5 um), which lvs matches and the model bench reads
+   as 24.8 % of mismatch at typical (scratch run of the patched copy).
+
+Model
+-----
+
+Time truncated in Verilator
+   Verilator 5.046 truncated ``$realtime`` to an integer inside a product, so
+   an edge at 60.5 ns entered the charge integral at 60 ns. Fix: the time is
+   copied to a real variable before any arithmetic.
+
+Overlapping delayed assignments
+   In Verilator, two pending ``x <= #d y`` assignments shared one right-hand
+   value, so the reset of one cycle could write the state of another. Fix:
+   the reset timer is a process that waits for an arming count and then for
+   its own reset time.
+
+Task outputs in Icarus
+   Icarus 13 crashed on nested automatic tasks with output arguments and
+   wrote outputs bound to array elements into the wrong element. Fix: the
+   table file is read by functions that return each value.
+
+End of the table file
+   At the end of a file ``$fscanf`` returns 0 in Icarus and -1 in Verilator,
+   so its return value alone cannot tell the end of the table file in both.
+   Fix: the model tests ``$feof`` as well.
+
+Loop stuck at one time
+   Edge times of the ideal VCO that fell between steps of the 1 fs time grid
+   gave waits that rounded to zero, and the loop woke at the same time for
+   ever. Fix: every edge time is rounded to the grid.
 
 Datasheet figures and how they are measured
 -------------------------------------------

@@ -1,0 +1,5 @@
+module broken;
+  initial begin
+    $display("never")
+  end
+endmodule
