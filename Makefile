@@ -54,3 +54,41 @@ doc/%_layout.png: build/layout/%.mag layout/render.py
 	cd build/layout && printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* \
 		| magic -dnull -noconsole -rcfile $(MAGICRC) >$*.gds.log 2>&1
 	$(PYTHON_EXE) layout/render.py build/layout/$*.gds $@
+
+# runs recorded outside CI, from bench/records.toml, written up by bench/record.py
+.PHONY: pvt crossed
+RECORDS := bench/records.toml
+PVT_CORNERS := slow_hot fast_cold
+PVT_BENCHES := slope charge mismatch stability
+CROSSED_CORNERS := fast_hot_low slow_cold_high slow_bcs fast_wcs slow_hot fast_cold
+CROSSED_BENCHES := op1_gain core_replica mismatch stability startup charge
+CROSSED_AT := charge:vout=1.5
+
+# each bench and corner runs alone on two cores, whatever -j says, and the lock keeps
+# pvt and crossed from running side by side. signoff empties a run folder before it
+# starts, so its output and exit status are kept beside the folder
+define record_runs
+@for mag in $(LAYOUTS); do [ -f $$mag ] || { echo "$$mag is missing; make layout builds it"; exit 1; }; done
+rm -rf $(1) && mkdir -p $(1)
+@git describe --always --dirty >$(1)/source 2>/dev/null || echo unknown >$(1)/source
+@for corner in $(2); do \
+	for bench in $(3); do \
+		run=$(1)/$$bench-$$corner; \
+		at=; for pair in $(4); do [ "$${pair%%:*}" != $$bench ] || at="--at $${pair#*:}"; done; \
+		started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+		echo "$$started $$run $$at"; \
+		flock build/records.lock signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at >$$run.log 2>&1; \
+		status=$$?; \
+		echo "$$status $$started $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >$$run.status; \
+		tail -n 1 $$run.log; \
+	done; \
+done
+endef
+
+pvt:
+	$(call record_runs,build/pvt,$(PVT_CORNERS),$(PVT_BENCHES))
+	$(PYTHON) bench/record.py pvt --runs build/pvt --corners "$(PVT_CORNERS)" --benches "$(PVT_BENCHES)" --out doc/pvt_record.rst
+
+crossed:
+	$(call record_runs,build/crossed,$(CROSSED_CORNERS),$(CROSSED_BENCHES),$(CROSSED_AT))
+	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --at "$(CROSSED_AT)" --out doc/crossed_record.rst
