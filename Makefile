@@ -7,13 +7,17 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst build/layout/%.mag,doc/%_layout.png,$(LAYOUTS))
 
-.PHONY: sim test unit signoff layout pictures FORCE
+.PHONY: sim model test unit signoff layout pictures figures FORCE
 .DELETE_ON_ERROR:
 
 # whole circuit at the typical corner
 sim:
 	signoff sim $(CONFIG) top --corner typical
 	signoff sim $(CONFIG) power --corner typical
+
+# the model bench at the typical corner; its fitted table stays in build/model
+model: layout
+	signoff sim $(CONFIG) model --corner typical --out build/model -j 1
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -92,3 +96,19 @@ pvt:
 crossed:
 	$(call record_runs,build/crossed,$(CROSSED_CORNERS),$(CROSSED_BENCHES),$(CROSSED_AT))
 	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --at "$(CROSSED_AT)" --out doc/crossed_record.rst
+
+DATASHEET_CORNERS := typical slow fast
+DATASHEET_BENCHES := dummy slew leak acquire
+DATASHEET_AT := leak:vout=0.7,1.5,2.3 acquire:vout=0.7,1.5,2.3
+
+.PHONY: datasheet
+datasheet:
+	$(call record_runs,build/datasheet,$(DATASHEET_CORNERS),$(DATASHEET_BENCHES),$(DATASHEET_AT))
+	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --at "$(DATASHEET_AT)" --out doc/datasheet_record.rst
+
+# doc/electrical.rst and the datasheet curves from one signoff run of the whole circuit
+RUN ?= build/signoff/needlepump
+NAME ?= run in $(RUN)
+figures:
+	$(PYTHON) doc/figures.py electrical $(RUN) "$(NAME)"
+	$(PYTHON) doc/figures.py curves $(RUN) "$(NAME)"

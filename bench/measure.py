@@ -376,6 +376,181 @@ def run_stability(folder):
     return figures
 
 
+# dummy node with a whole pump current
+
+def dummy_state(rows, low=0.7, high=2.3, tolerance=1e-6):
+    """Worst |V(DUMMY) - V(OUT)| and least vds - vdsat of the main cascode over one sweep, in mV.
+
+    Each row holds V(OUT), V(DUMMY), and the vds and vdsat of the main cascode.
+    """
+    inside = [row for row in rows if low - tolerance <= row[0] <= high + tolerance]
+    if any(vdsat <= 0 for _, _, _, vdsat in inside):
+        raise MeasureError("cascode vdsat is not positive")
+    error = worst_in([(out, dummy - out) for out, dummy, _, _ in rows], low, high)
+    margin = min(vds - vdsat for _, _, vds, vdsat in inside)
+    return error * 1e3, margin * 1e3
+
+
+def run_dummy(folder):
+    error_up, margin_up = dummy_state(read_table(os.path.join(folder, "dummy_up.dat"), 4))
+    error_down, margin_down = dummy_state(read_table(os.path.join(folder, "dummy_dn.dat"), 4))
+    return {"error_up_mv": error_up, "error_dn_mv": error_down, "cascode_margin_mv": min(margin_up, margin_down)}
+
+
+# pump current while OUT slews
+
+SLEW_POINTS = (0.7, 1.5, 2.3)
+SLEW_WINDOW_V = 0.1
+
+
+def signed_worst(values):
+    return max(values, key=abs)
+
+
+def slew(windows, static):
+    """Slewing current against the static current at each point and in each direction.
+
+    windows holds rows of direction (1 with UP held and OUT rising, -1 with DN held and
+    OUT falling), output voltage, the times at which OUT enters and leaves the window of
+    SLEW_WINDOW_V around it, the mean current into the filter there, and the mean of
+    V(OUT) - V(N1). static holds rows of the forced OUT voltage and the current into
+    OUT with UP held and with DN held. The error is positive where the slewing pump
+    delivers more than the static one.
+    """
+    found = {}
+    for direction, voltage, start, stop, current, lag in windows:
+        key = (direction, round(voltage, 6))
+        if direction not in (1, -1) or key[1] not in SLEW_POINTS:
+            raise MeasureError(f"unexpected window {direction:g} at {voltage:g} V")
+        if key in found:
+            raise MeasureError(f"window {direction:g} at {voltage:g} V given twice")
+        if stop <= start:
+            raise MeasureError(f"window {direction:g} at {voltage:g} V ends before it starts")
+        found[key] = (start, stop, current, lag)
+    half = SLEW_WINDOW_V / 2
+    swept = [row[0] for row in static]
+    errors, lags = [], []
+    for direction, column in ((1, 1), (-1, 2)):
+        for voltage in SLEW_POINTS:
+            if (direction, voltage) not in found:
+                raise MeasureError(f"no window {direction} at {voltage} V")
+            _, _, current, lag = found[(direction, voltage)]
+            points = [row[column] for row in static if voltage - half - 1e-6 <= row[0] <= voltage + half + 1e-6]
+            if not points or min(swept) > voltage - half + 1e-6 or max(swept) < voltage + half - 1e-6:
+                raise MeasureError(f"static sweep does not cover {voltage} V")
+            static_current = sum(points) / len(points)
+            if static_current * direction <= 0 or current * direction <= 0:
+                raise MeasureError(f"pump current of the wrong sign in direction {direction} at {voltage} V")
+            errors.append(100 * (current - static_current) / static_current)
+            lags.append(lag)
+    ramps = {}
+    for direction in (1, -1):
+        start, stop, _, _ = found[(direction, 1.5)]
+        ramps[direction] = SLEW_WINDOW_V / (stop - start) * 1e-6
+    return {
+        "up_ua": found[(1, 1.5)][2] * 1e6,
+        "dn_ua": -found[(-1, 1.5)][2] * 1e6,
+        "error_pct": signed_worst(errors),
+        "n1_lag_mv": signed_worst(lags) * 1e3,
+        "ramp_up_v_per_us": ramps[1],
+        "ramp_dn_v_per_us": ramps[-1],
+    }
+
+
+def run_slew(folder):
+    return slew(read_table(os.path.join(folder, "slew.dat"), 6),
+                read_table(os.path.join(folder, "slew_static.dat"), 3))
+
+
+# leakage while disabled
+
+def leakage(out_current_a, shunt_current_a):
+    """Current from the IP into OUT in nA.
+
+    Both sources read the current that flows into them at their positive node. The
+    shunt source holds a bare node at the voltage of OUT and carries only the shunt
+    resistance that the simulator hangs on every node, which OUT carries as well.
+    """
+    return (out_current_a - shunt_current_a) * 1e9
+
+
+def run_leak(folder):
+    path = os.path.join(folder, "leak.dat")
+    values = read_values(path)
+    return {"out_na": leakage(need(values, "out_current_a", path), need(values, "shunt_current_a", path))}
+
+
+# first in-phase cycles after acquisition
+
+FIRST_CYCLES = 10
+REFERENCE_CYCLES = (30, 33)
+RECOVERED_V = 1e-3
+BLANK_S = 5e-9
+
+
+def first_charge(charges):
+    """Largest difference of the first cycles from the mean of the reference cycles, signed, in fC.
+
+    charges[0] is the first in-phase cycle.
+    """
+    first, last = REFERENCE_CYCLES
+    if len(charges) < last:
+        raise MeasureError(f"{len(charges)} in-phase cycles, the reference needs {last}")
+    reference = sum(charges[first - 1:last]) / (last - first + 1)
+    return signed_worst([charge - reference for charge in charges[:FIRST_CYCLES]]) * 1e15
+
+
+def recovery(times, errors, lock_s, period_s, band=RECOVERED_V, blank=BLANK_S):
+    """Time from the first in-phase edge until |V(DUMMY) - V(OUT)| stays within band, in ns.
+
+    Samples in the first blank seconds after each edge are left out, because in lock
+    every pump pulse kicks DUMMY by about a millivolt for a nanosecond.
+    """
+    if len(times) != len(errors) or len(times) < 2:
+        raise MeasureError("too few error samples")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("error samples must follow each other")
+    if times[0] > lock_s or times[-1] <= lock_s:
+        raise MeasureError("error samples do not span the first in-phase edge")
+    before = [error for time, error in zip(times, errors) if time <= lock_s]
+    if abs(before[-1]) <= band:
+        raise MeasureError("DUMMY is within the band at the first in-phase edge")
+    kept = []
+    for time, error in zip(times, errors):
+        position = (time - lock_s) / period_s
+        # a sample on an edge can fall a rounding error short of it
+        phase = (position - math.floor(position + 1e-6)) * period_s
+        if time >= lock_s and phase >= blank - 1e-6 * period_s:
+            kept.append((time, error))
+    outside = [index for index, (_, error) in enumerate(kept) if abs(error) > band]
+    if not outside:
+        return (kept[0][0] - lock_s) * 1e9
+    if outside[-1] == len(kept) - 1:
+        raise MeasureError("DUMMY is not within the band by the end of the run")
+    return (kept[outside[-1] + 1][0] - lock_s) * 1e9
+
+
+def run_acquire(folder):
+    path = os.path.join(folder, "acquire.dat")
+    values = read_values(path)
+    lock, period = need(values, "lock_s", path), need(values, "period_s", path)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    cycles = read_table(os.path.join(folder, "acquire_cycles.dat"), 3)
+    if [row[0] for row in cycles] != list(range(1, len(cycles) + 1)):
+        raise MeasureError("in-phase cycles must be numbered from 1 without a gap")
+    samples = read_table(os.path.join(folder, "acquire_error.dat"), 3)
+    times = [row[0] for row in samples]
+    figures = {}
+    for suffix, column in (("", 1), ("_dn", 2)):
+        recover = recovery(times, [row[column] for row in samples], lock, period)
+        if recover * 1e-9 > (REFERENCE_CYCLES[0] - 1) * period:
+            raise MeasureError("DUMMY recovers after the reference cycles have begun")
+        figures[f"first{suffix}_fc"] = first_charge([row[column] for row in cycles])
+        figures[f"recover{suffix}_ns"] = recover
+    return figures
+
+
 BENCHES = {
     "mismatch": run_mismatch,
     "slope": run_slope,
@@ -385,6 +560,10 @@ BENCHES = {
     "startup": run_startup,
     "stability": run_stability,
     "enable": run_enable,
+    "dummy": run_dummy,
+    "slew": run_slew,
+    "leak": run_leak,
+    "acquire": run_acquire,
 }
 
 

@@ -37,6 +37,14 @@ KINDS = {
             "make pvt."
         ),
     },
+    "datasheet": {
+        "title": "Datasheet figures record",
+        "target": "make datasheet",
+        "intro": (
+            "The figures of the datasheet that no row of the specification holds are run outside CI "
+            "at the three corners of the locked limits. Their definitions are in design_notes.rst."
+        ),
+    },
 }
 
 BENCH_BLOCKS = {
@@ -47,6 +55,10 @@ BENCH_BLOCKS = {
     "startup": "the start-up clamp in the whole circuit",
     "charge": "the PFD and the pump in the whole circuit",
     "slope": "the PFD and the pump in the whole circuit",
+    "dummy": "op2 holding DUMMY with a whole pump current in it",
+    "slew": "the replica loop while OUT slews",
+    "leak": "the whole circuit disabled",
+    "acquire": "the first pulses after acquisition, whole circuit",
 }
 
 ROW_BLOCKS = {

@@ -356,28 +356,39 @@ on OUT, on the extracted core and op1. Figures are named
        \|V(DUMMY) - V(OUT)\|, and the margin is the least vds minus vdsat of
        the main cascode, at every corner and at ss, 2.97 V, 100 C.
    * - Charge of the first pulses after acquisition
-     - ``dummy.first_fc``, ``dummy.recover_ns``
+     - ``acquire.first_fc``, ``acquire.recover_ns``, ``acquire.first_dn_fc``,
+       ``acquire.recover_dn_ns``
      - Whole circuit, OUT on the loop filter. FB is held low for 20 REF
        cycles, so that UP is held and the sink draws from DUMMY, and then
        runs in phase with REF. The figure is the largest difference of the
        charge of the first ten cycles from the in-phase charge of cycles 30
        to 33, and the recovery time is that until DUMMY stays within 1 mV
-       of OUT. The same run with REF held low covers DN.
+       of OUT. Each pump pulse in lock kicks DUMMY by about 1.2 mV for about
+       1 ns, so the error is read on a 1 ns grid that leaves out the first
+       5 ns after each REF edge. A second copy of the circuit in the same
+       deck, with REF held low, covers DN.
    * - Leakage into OUT while disabled
      - ``leak.out_na``
      - The whole circuit with EN, REF and FB low and OUT forced by a source.
        The current into OUT is averaged over the last 200 ns of a 1 us
        transient rather than taken from an operating point, which can leave
        the latches of the PFD undecided. The worst case is expected at the
-       fast corner and 0.7 V, where the N1 park conducts most.
+       fast corner and 0.7 V, where the N1 park conducts most. The deck
+       runs with a node shunt of 100 TOhm in place of 1 TOhm and takes off
+       OUT's own shunt current, because the shunts on N1 and on the gates
+       of the devices at OUT draw about 16 pA/V, as much as the leakage.
 
-The slew, dummy and leakage benches are not written yet. Their figures are
-printed only, and gate nothing.
+The slew, dummy, leak and acquire benches are run by ``make datasheet``
+(bench/records.toml) at the three corners, outside CI, and their figures
+gate nothing. Their record is doc/datasheet_record.rst.
 
-Until the leakage bench exists, the leakage into OUT while disabled is known
-from one scratch DC sweep of the schematic at the fast corner (ff, 3.63 V,
-100 C) with EN, REF and FB low, which holds the PFD in reset. The IP sources
-109 pA into OUT at 0.7 V and 32 pA at 1.5 V, and 4 pA at 2.3 V. On the bench
-filter that moves OUT by 2.5 mV per millisecond at 0.7 V. The transmission
-gate between Rz and N1 adds 47 pA of it at 0.7 V (62 pA without it).
-The leakage bench is to repeat the figure on the extracted circuit.
+Leakage while disabled is real device leakage only at the fast corner, where
+the extracted circuit sources 67 pA into OUT at 0.7 V (the schematic
+119 pA), the same with shunts of 100 TOhm and 10 PTOhm. At typical and slow
+the figure follows the shunt value, because DUMMY floats while disabled and
+OUT leaks towards it through the off steering switches, so it is printed but
+means only that the leakage is below a few tenths of a nanoampere. On the
+bench filter 67 pA moves OUT by 1.5 mV per millisecond. An earlier scratch
+DC sweep of the schematic at the fast corner with the 1 TOhm shunt gave
+109 pA at 0.7 V, of which the transmission gate between Rz and N1 carried
+47 pA.

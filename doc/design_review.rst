@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. Their findings R1 to R11 were fixed in the plan
 before the first circuit. A second reading of the plan added case S1. The
-changes made while the first transistor cut was brought up (plan_changes.rst)
-went through a fresh review of the same kind, whose findings are C1 onward.
+changes made while the first transistor cut was brought up (a list of
+changes to the plan, since folded into the datasheet's description of the
+design) went through a fresh review of the same kind, whose findings are C1 onward.
 The first transistor cut was then read as a whole (F1 to F6), and each repair
 that changed the circuit went to a fresh reviewer again (E1 to E5, G1 to G4).
 
@@ -138,7 +139,8 @@ Second reading of the plan
 Findings on the changed plan
 ----------------------------
 
-The reviewer had the specification, the plan and plan_changes.rst, and
+The reviewer had the specification, the plan and the list of changes to
+the plan, and
 worked the cases by hand from kit device figures, with single-device ngspice
 runs and a behavioural model of an ideal tri-state PFD. The clamp thresholds
 against the 0.7 V end of the range, the zero of the replica loop at the fast
@@ -270,7 +272,8 @@ Findings on the compensation switch
 
 The first repair of F1, a transmission gate between Rz and N1 with the other
 shutdown switches on a late enable, went to a fresh reviewer with only the
-specification, the plan and plan_changes.rst. The reviewer built the replica
+specification, the plan and the list of changes to
+the plan. The reviewer built the replica
 loop from the plan with the kit's devices and behavioural stand-ins for op1,
 op2 and the PFD, so its absolute figures are indicative. The gate itself
 opened 1 ns to 2 ns before GP moved, and its own injection netted to 0.4 fC
@@ -335,7 +338,8 @@ Findings on the revised compensation switches
 
 The revision (a PMOS switch between GP and Cc, the replica switches and the
 park on EN, Rz of 14 kOhm) went to a second fresh reviewer with only the
-specification, the plan and plan_changes.rst. The reviewer built the circuit
+specification, the plan and the list of changes to
+the plan. The reviewer built the circuit
 from the plan with real devices for the pump, switches, park and enable
 chains, stand-ins for op1, op2, the PFD and the clamp, and compared each run
 with an identical copy that was never disabled. Toggles with fast edges moved
@@ -359,7 +363,7 @@ OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
        edges by 9 mV to 24 mV. 20 ns edges held.
      - serious
      - None in the circuit yet. EN is specified with edges of 20 ns or
-       less (plan_changes.rst), as a CMOS output gives. A Schmitt input and
+       less (datasheet, Enable), as a CMOS output gives. A Schmitt input and
        non-overlapping phases for the park and the switches would lift the
        limit.
      - project row enable with the bench driver's edges; slow edges not
@@ -380,7 +384,7 @@ OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
        is kicked 0.5 V to 0.9 V above OUT before the loop settles in
        191 ns to 251 ns.
      - minor
-     - The description in plan_changes.rst was corrected. The park is open
+     - The description of the enable order was corrected. The park is open
        by then, so the kick stays off OUT.
      - project row enable (settle_us 0.30 us to 0.40 us, extracted)
    * - G4

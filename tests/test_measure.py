@@ -534,3 +534,317 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
 
 def test_main_rejects_unknown_bench():
     assert measure.main(["nokit"]) == 2
+
+
+# dummy node
+
+def dummy_rows(offset_v, vds_v=0.3, vdsat_v=0.14, low=0.7, high=2.3):
+    return [[out, out + offset_v, vds_v, vdsat_v] for out in sweep(low, high)]
+
+
+def test_dummy_state_known_values():
+    error, margin = measure.dummy_state(dummy_rows(-0.055))
+    assert error == pytest.approx(55.0, rel=1e-9)
+    assert margin == pytest.approx(160.0, rel=1e-9)
+    error, _ = measure.dummy_state(dummy_rows(0.040))
+    assert error == pytest.approx(40.0, rel=1e-9)
+
+
+def test_dummy_state_worst_and_least_in_both_orders():
+    for first, last in ((0.060, -0.020), (-0.020, 0.060)):
+        rows = dummy_rows(0.0)
+        rows[0][1] += first
+        rows[-1][1] += last
+        rows[0][2], rows[-1][2] = (0.2, 0.25) if first > last else (0.25, 0.2)
+        error, margin = measure.dummy_state(rows)
+        assert error == pytest.approx(60.0, rel=1e-9)
+        assert margin == pytest.approx(60.0, rel=1e-9)
+
+
+def test_dummy_state_reports_a_cascode_out_of_saturation():
+    rows = dummy_rows(-0.05)
+    rows[0][2] = 0.13
+    rows[0][3] = 0.17
+    assert measure.dummy_state(rows)[1] == pytest.approx(-40.0, rel=1e-9)
+
+
+def test_dummy_state_needs_the_range_and_a_vdsat():
+    with pytest.raises(MeasureError):
+        measure.dummy_state(dummy_rows(-0.05, high=2.2))
+    with pytest.raises(MeasureError):
+        measure.dummy_state(dummy_rows(-0.05, vdsat_v=0.0))
+
+
+def write_dummy(folder, up_offset=-0.055, down_offset=0.045, up_vds=0.21, down_vds=0.26):
+    for name, offset, vds in (("dummy_up.dat", up_offset, up_vds), ("dummy_dn.dat", down_offset, down_vds)):
+        (folder / name).write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n"
+                                           for row in dummy_rows(offset, vds_v=vds)))
+
+
+def test_dummy_files(tmp_path):
+    write_dummy(tmp_path)
+    figures = measure.run_dummy(str(tmp_path))
+    assert figures["error_up_mv"] == pytest.approx(55.0, rel=1e-6)
+    assert figures["error_dn_mv"] == pytest.approx(45.0, rel=1e-6)
+    assert figures["cascode_margin_mv"] == pytest.approx(70.0, rel=1e-6)
+    write_dummy(tmp_path, up_vds=0.26, down_vds=0.21)
+    assert measure.run_dummy(str(tmp_path))["cascode_margin_mv"] == pytest.approx(70.0, rel=1e-6)
+
+
+def test_dummy_garbled_or_missing_file_fails(tmp_path):
+    write_dummy(tmp_path)
+    (tmp_path / "dummy_dn.dat").write_text(" 7.0e-01 7.4e-01 2.6e-01\n")
+    with pytest.raises(MeasureError):
+        measure.run_dummy(str(tmp_path))
+    (tmp_path / "dummy_dn.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.run_dummy(str(tmp_path))
+
+
+# pump current while OUT slews
+
+def slew_static(up_a=19.7e-6, down_a=-19.7e-6, slope_a_per_v=0.0):
+    return [[voltage, up_a + slope_a_per_v * (voltage - 1.5), down_a + slope_a_per_v * (voltage - 1.5)]
+            for voltage in sweep(0.6, 2.4, 0.01)]
+
+
+def slew_windows(up_a=20.9e-6, down_a=-19.65e-6, up_lag_v=0.010, down_lag_v=-0.0095, ramp_v_per_us=0.475):
+    rows = []
+    for index, voltage in enumerate(measure.SLEW_POINTS):
+        start = 1e-7 + index * 1.7e-6
+        stop = start + 0.1 / ramp_v_per_us * 1e-6
+        rows.append([1, voltage, start, stop, up_a, up_lag_v])
+        rows.append([-1, voltage, start, stop, down_a, down_lag_v])
+    return rows
+
+
+def test_slew_known_values():
+    figures = measure.slew(slew_windows(), slew_static())
+    assert figures["up_ua"] == pytest.approx(20.9, rel=1e-9)
+    assert figures["dn_ua"] == pytest.approx(19.65, rel=1e-9)
+    assert figures["error_pct"] == pytest.approx(100 * 1.2 / 19.7, rel=1e-9)
+    assert figures["n1_lag_mv"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["ramp_up_v_per_us"] == pytest.approx(0.475, rel=1e-9)
+    assert figures["ramp_dn_v_per_us"] == pytest.approx(0.475, rel=1e-9)
+
+
+def test_slew_static_current_is_the_mean_over_the_window():
+    # two of the eleven points from 0.65 v to 0.75 v are 1.1 ua higher, and the one at 0.76 v,
+    # outside the window, far higher
+    static = slew_static()
+    for row in static:
+        if 0.735 < row[0] < 0.755:
+            row[1] += 1.1e-6
+        elif 0.755 < row[0] < 0.765:
+            row[1] += 10e-6
+    windows = slew_windows(up_a=19.7e-6, down_a=-19.7e-6)
+    windows[0][4] = 19.9e-6
+    assert measure.slew(windows, static)["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    windows[0][4] = 19.7e-6
+    assert measure.slew(windows, static)["error_pct"] == pytest.approx(100 * -0.2 / 19.9, rel=1e-9)
+
+
+def test_slew_worst_error_and_lag_in_both_orders():
+    figures = measure.slew(slew_windows(up_a=20.2e-6, down_a=-20.5e-6, up_lag_v=0.004, down_lag_v=-0.009),
+                           slew_static())
+    assert figures["error_pct"] == pytest.approx(100 * 0.8 / 19.7, rel=1e-9)
+    assert figures["n1_lag_mv"] == pytest.approx(-9.0, rel=1e-9)
+    figures = measure.slew(slew_windows(up_a=20.5e-6, down_a=-19.5e-6, up_lag_v=0.012, down_lag_v=-0.009),
+                           slew_static())
+    assert figures["error_pct"] == pytest.approx(100 * 0.8 / 19.7, rel=1e-9)
+    assert figures["n1_lag_mv"] == pytest.approx(12.0, rel=1e-9)
+    figures = measure.slew(slew_windows(up_a=19.9e-6, down_a=-19.2e-6), slew_static())
+    assert figures["error_pct"] == pytest.approx(100 * -0.5 / 19.7, rel=1e-9)
+
+
+def test_slew_point_only_in_one_window_counts():
+    windows = slew_windows(up_a=20.0e-6, down_a=-19.7e-6)
+    windows[5][4] = -18.7e-6
+    assert measure.slew(windows, slew_static())["error_pct"] == pytest.approx(100 * -1.0 / 19.7, rel=1e-9)
+
+
+def test_slew_fails_on_wrong_sign_missing_or_repeated_windows():
+    with pytest.raises(MeasureError):
+        measure.slew(slew_windows(down_a=19.65e-6), slew_static())
+    with pytest.raises(MeasureError):
+        measure.slew(slew_windows(), slew_static(down_a=19.7e-6))
+    with pytest.raises(MeasureError):
+        measure.slew(slew_windows()[:-1], slew_static())
+    windows = slew_windows()
+    windows[1][0] = 1
+    with pytest.raises(MeasureError):
+        measure.slew(windows, slew_static())
+    windows = slew_windows()
+    windows[2][2], windows[2][3] = windows[2][3], windows[2][2]
+    with pytest.raises(MeasureError):
+        measure.slew(windows, slew_static())
+    with pytest.raises(MeasureError):
+        measure.slew(slew_windows(), [row for row in slew_static() if row[0] < 2.3])
+
+
+def test_slew_files_from_case():
+    figures = measure.run_slew(os.path.join(CASES, "slew"))
+    assert figures["up_ua"] == pytest.approx(20.9485, rel=1e-6)
+    assert figures["dn_ua"] == pytest.approx(19.6664, rel=1e-6)
+    assert figures["n1_lag_mv"] == pytest.approx(12.0979, rel=1e-6)
+    assert figures["ramp_up_v_per_us"] == pytest.approx(0.1 / (1.97697 - 1.767), rel=1e-6)
+
+
+def test_slew_garbled_or_missing_file_fails(tmp_path):
+    (tmp_path / "slew_static.dat").write_text((open(os.path.join(CASES, "slew", "slew_static.dat")).read()))
+    (tmp_path / "slew.dat").write_text("1 0.7 9.28647E-08 2.96813E-07 2.10346E-05\n")
+    with pytest.raises(MeasureError):
+        measure.run_slew(str(tmp_path))
+    (tmp_path / "slew.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.run_slew(str(tmp_path))
+
+
+# leakage while disabled
+
+def test_leakage_takes_off_the_shunt():
+    assert measure.leakage(52.3e-12, -0.7e-12) == pytest.approx(0.053, rel=1e-9)
+    assert measure.leakage(-1.5e-12, -2.3e-12) == pytest.approx(0.0008, rel=1e-9)
+    assert measure.leakage(-5.0e-12, -0.7e-12) == pytest.approx(-0.0043, rel=1e-9)
+
+
+def test_leak_files(tmp_path):
+    (tmp_path / "leak.dat").write_text("out_current_a 5.22917E-11\nshunt_current_a -7E-13\n")
+    assert measure.run_leak(str(tmp_path))["out_na"] == pytest.approx(0.0529917, rel=1e-6)
+    (tmp_path / "leak.dat").write_text("out_current_a 5.22917E-11\n")
+    with pytest.raises(MeasureError):
+        measure.run_leak(str(tmp_path))
+    (tmp_path / "leak.dat").write_text("out_current_a 5.22917E-11\nshunt_current_a\n")
+    with pytest.raises(MeasureError):
+        measure.run_leak(str(tmp_path))
+
+
+def test_leak_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.run_leak(str(tmp_path))
+
+
+# first in-phase cycles after acquisition
+
+def acquire_charges(first=(23.5e-15, 4.7e-15, -3.3e-15), settled=-0.2e-15, count=33):
+    return list(first) + [settled] * (count - len(first))
+
+
+def test_first_charge_known_value():
+    assert measure.first_charge(acquire_charges()) == pytest.approx(23.7, rel=1e-9)
+    assert measure.first_charge(acquire_charges(first=(-26.3e-15, -2.4e-15))) == pytest.approx(-26.1, rel=1e-9)
+
+
+def test_first_charge_worst_in_both_orders():
+    assert measure.first_charge(acquire_charges(first=(5e-15, -8e-15))) == pytest.approx(-7.8, rel=1e-9)
+    assert measure.first_charge(acquire_charges(first=(-5e-15, 8e-15))) == pytest.approx(8.2, rel=1e-9)
+
+
+def test_first_charge_reference_is_the_mean_of_cycles_30_to_33():
+    charges = acquire_charges(first=(10e-15,), settled=0.0)
+    charges[29:33] = [1e-15, 2e-15, 3e-15, 2e-15]
+    charges[28] = 9e-15
+    assert measure.first_charge(charges) == pytest.approx(8.0, rel=1e-9)
+    # a cycle beyond the tenth is no first cycle
+    charges = acquire_charges(first=(0.0,) * 10 + (20e-15,), settled=0.0)
+    assert measure.first_charge(charges) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_first_charge_needs_the_reference_cycles():
+    with pytest.raises(MeasureError):
+        measure.first_charge(acquire_charges(count=32))
+
+
+LOCK = 405e-9
+PERIOD = 20e-9
+
+
+def dummy_error(amplitude_v=-0.0710, tau_s=40e-9, kick_v=-1.2e-3, stop_s=1066e-9):
+    """DUMMY error on a 1 ns grid: held before LOCK, then an exponential decay with a kick after each edge."""
+    times, errors = [], []
+    for index in range(int(round(stop_s / 1e-9)) + 1):
+        time = index * 1e-9
+        if time <= LOCK:
+            error = amplitude_v
+        else:
+            error = amplitude_v * math.exp(-(time - LOCK) / tau_s)
+            if (time - LOCK + 1e-15) % PERIOD < 2e-9:
+                error += kick_v
+        times.append(time)
+        errors.append(error)
+    return times, errors
+
+
+def test_recovery_known_value_ignores_the_kicks():
+    # |error| falls through 1 mV at 40 ns * ln(71) = 170.5 ns
+    times, errors = dummy_error()
+    assert measure.recovery(times, errors, LOCK, PERIOD) == pytest.approx(171.0, abs=1e-6)
+    times, errors = dummy_error(amplitude_v=0.0710, kick_v=1.2e-3)
+    assert measure.recovery(times, errors, LOCK, PERIOD) == pytest.approx(171.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.recovery(times, errors, LOCK, PERIOD, blank=0.0)
+
+
+def test_recovery_takes_the_last_excursion():
+    times, errors = dummy_error()
+    index = times.index(next(time for time in times if time >= LOCK + 250e-9))
+    errors[index] = 2e-3
+    assert measure.recovery(times, errors, LOCK, PERIOD) == pytest.approx(251.0, abs=1e-6)
+
+
+def test_recovery_fails_when_not_recovered_or_nothing_to_recover():
+    times, errors = dummy_error(tau_s=400e-9)
+    with pytest.raises(MeasureError):
+        measure.recovery(times, errors, LOCK, PERIOD)
+    times, errors = dummy_error(amplitude_v=0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.recovery(times, errors, LOCK, PERIOD)
+    times, errors = dummy_error()
+    with pytest.raises(MeasureError):
+        measure.recovery(times[::-1], errors[::-1], LOCK, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.recovery(times[500:], errors[500:], LOCK, PERIOD)
+
+
+def write_acquire(folder, values=None, cycles_text=None, tau_s=40e-9):
+    values = {"lock_s": LOCK, "period_s": PERIOD} if values is None else values
+    (folder / "acquire.dat").write_text("".join(f"{name} {value:.6E}\n" for name, value in values.items()))
+    if cycles_text is None:
+        up = acquire_charges()
+        down = acquire_charges(first=(-26.3e-15, -2.4e-15), settled=-0.21e-15)
+        cycles_text = "".join(f"{index} {charge_up:.6E} {charge_down:.6E}\n"
+                              for index, (charge_up, charge_down) in enumerate(zip(up, down), 1))
+    (folder / "acquire_cycles.dat").write_text("* cycle charge_up_c charge_dn_c\n" + cycles_text)
+    times, errors_up = dummy_error(tau_s=tau_s)
+    _, errors_down = dummy_error(amplitude_v=0.043, tau_s=tau_s / 2, kick_v=-1.2e-3)
+    (folder / "acquire_error.dat").write_text("".join(f" {time:.10e} {up:.10e} {down:.10e}\n"
+                                                      for time, up, down in zip(times, errors_up, errors_down)))
+
+
+def test_acquire_files(tmp_path):
+    write_acquire(tmp_path)
+    figures = measure.run_acquire(str(tmp_path))
+    assert figures["first_fc"] == pytest.approx(23.7, rel=1e-6)
+    assert figures["first_dn_fc"] == pytest.approx(-26.09, rel=1e-6)
+    assert figures["recover_ns"] == pytest.approx(171.0, abs=1e-6)
+    # 20 ns * ln(43) = 75.2 ns
+    assert figures["recover_dn_ns"] == pytest.approx(76.0, abs=1e-6)
+
+
+def test_acquire_fails_on_late_recovery_or_bad_files(tmp_path):
+    write_acquire(tmp_path, tau_s=150e-9)
+    with pytest.raises(MeasureError):
+        measure.run_acquire(str(tmp_path))
+    write_acquire(tmp_path, values={"lock_s": LOCK})
+    with pytest.raises(MeasureError):
+        measure.run_acquire(str(tmp_path))
+    write_acquire(tmp_path, cycles_text="1 2.3E-14 -2.6E-14\n3 4.7E-15 -2.4E-15\n")
+    with pytest.raises(MeasureError):
+        measure.run_acquire(str(tmp_path))
+    write_acquire(tmp_path, cycles_text="1 2.3E-14\n")
+    with pytest.raises(MeasureError):
+        measure.run_acquire(str(tmp_path))
+    write_acquire(tmp_path)
+    (tmp_path / "acquire_error.dat").unlink()
+    with pytest.raises(MeasureError):
+        measure.run_acquire(str(tmp_path))
