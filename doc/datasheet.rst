@@ -1,0 +1,555 @@
+needlepump datasheet
+====================
+
+needlepump is a tri-state phase-frequency detector and differential charge
+pump for the clock-synthesis PLL of an optical-link transceiver. It is built
+from IHP SG13G2 sg13_hv devices on one supply of 2.97 V to 3.63 V and works
+from -20 C to 100 C. The pump delivers 20 uA, set by the bias input, into the
+loop filter over 0.7 V to 2.3 V on its output. Its up and down currents are
+matched by replica feedback, which holds the mismatch within 2 % over that
+range at every corner for about 0.8 mW.
+
+Operation
+---------
+
+The PFD compares the rising edges of REF and FB. A rising REF edge sets UP, a
+rising FB edge sets DN, and when both are set a reset pulse of about 0.5 ns
+clears them together. The pump core steers a PMOS source current and a
+cascoded NMOS sink current either to OUT or to the dummy node DUMMY, so both
+currents flow all the time and only their direction changes. op2 buffers OUT
+onto DUMMY, so a steered current sees the same voltage on either side of its
+switch.
+
+The sink is a copy of the bias input. The source cannot be a plain mirror,
+because its current would then follow the output voltage through the output
+conductance of both devices. A replica branch copies the source, its UP
+switch, the sink and its DN switch, with both replica switches closed, into
+the node N1. op1 holds N1 at the output voltage by driving the common gate GP
+of both PMOS sources. At equilibrium the replica source carries exactly the
+replica sink's current at the same drain voltage as the main pair, so the main
+source carries the main sink's current at every output voltage.
+
+Blocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Block
+     - Files
+     - Contents
+   * - pfd
+     - netlist/pfd.spice
+     - Two static CMOS flip-flops with reset. The reset path delays only the
+       assertion of reset and releases it as soon as either flip-flop output
+       falls, so the blind window after a reset stays under 1 ns. Two
+       single-to-differential converters with cross-coupled inverters give
+       UP, UPB, DN and DNB with aligned edges.
+   * - core
+     - netlist/core.spice, layout/core.tcl
+     - Bias mirror and wide-swing cascode bias, main and replica branches,
+       steering switches, Miller compensation of the replica loop with its
+       switches, start-up clamp and the EN switches.
+   * - op1
+     - netlist/op1.spice, layout/op1.tcl
+     - Complementary-input folded-cascode OTA at about 25 uA, which closes the
+       replica loop over the whole output range.
+   * - op2
+     - netlist/op2.spice
+     - The same topology at about 88 uA with 2 pF on its output, as the
+       unity-gain buffer that holds DUMMY.
+   * - needlepump
+     - netlist/needlepump.spice
+     - The top level, with estimated wire loads between the blocks.
+
+core and op1 are drawn in Magic and simulated from their extracted layouts.
+pfd and op2 stay schematic.
+
+Replica loop compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+GP carries the gates of both 100 um2 PMOS sources, about 0.7 pF, so the
+second pole of the replica loop is near gm_p/(C_GP + C_N1). op1 reaches
+96 uS to 139 uS of transconductance over its input range. Cc is 2.5 pF
+(cap_cmim) from GP to N1, in series with Rz, 13.4 kOhm of rppd, which is about
+1.7/gm_p at typical. Rz keeps the zero in the left half-plane at the fast
+corner, where rppd is at its lowest and 1/gm_p at its highest. The worst
+margin is met with UP held on the loop filter, not with the switches idle.
+
+Output stage of op2
+~~~~~~~~~~~~~~~~~~~
+
+Whenever UP is held for whole reference periods (start-up from a discharged
+filter, acquisition far from lock) the sink pulls the whole pump current out
+of DUMMY. op2 therefore runs 26 uA tails and folding sources, about 88 uA from
+VDD with its 5 uA bias, and holds DUMMY within 76 mV of OUT with 20 uA in
+either direction at every corner and every output voltage from 0.7 V to
+2.3 V.
+
+Enable
+~~~~~~
+
+EN low holds the PFD in reset, turns off the pump and both amplifiers, and
+leaves OUT at high impedance. Cc and Rz are cut off on both sides while
+disabled: a PMOS switch (8 um by 0.4 um) ties the top plate of Cc to GP, and a
+transmission gate (NMOS 4 um by 0.45 um, PMOS 8 um by 0.4 um) ties the far end
+of Rz to N1. Both open as soon as EN falls, and so do the replica switches,
+while a transmission gate parks N1 on OUT. All other shutdown switches (GP
+pulled to VDD, the mirror gate line, the cascode and clamp bias) run from a
+late enable, two long-channel inverters a few nanoseconds behind EN. When EN
+falls, Cc and N1 are therefore cut off before GP rises and before the replica
+source and sink turn off one after the other, and Cc keeps its voltage. When
+EN rises, the switches close while GP is still at VDD, so N1 is kicked by up
+to about 0.9 V, and op1 settles the replica loop within the settling time
+given below. The park is open by then, so the kick does not reach OUT.
+
+EN must have edges of 20 ns or less. A slower edge lets the park and the
+compensation and replica switches conduct together, and no run covers it.
+
+Start-up clamp
+~~~~~~~~~~~~~~
+
+With the loop filter at 0 V the sink conducts nothing, so the replica loop
+would copy zero into the source, and an op1 offset of one sign would park GP
+at its top swing. A PMOS comparator with a 1.25 uA tail compares OUT with a
+one-sixteenth copy of the sink stack's drain node (about 0.4 V). While OUT is
+below it, GP is tied to a PMOS diode equal to the source on a 20 uA copy of
+IBIAS, so the pump sources its full current. The clamp engages below 0.30 V to
+0.33 V and releases above 0.35 V to 0.39 V over the corners, with hysteresis
+from a detector load that is dropped while the clamp is on. The comparator
+input is a gate, so nothing is drawn from OUT.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - REF
+     - input
+     - Reference clock, 50 MHz, CMOS levels.
+   * - FB
+     - input
+     - Divided VCO clock, same levels.
+   * - EN
+     - input
+     - Enable, active high, CMOS levels with edges of 20 ns or less.
+   * - IBIAS
+     - input
+     - 20 uA sourced into the pin, taken by a diode-connected NMOS.
+   * - OUT
+     - output
+     - Pump output to the loop filter, 0.7 V to 2.3 V.
+   * - VDD, VSS
+     - supply
+     - 2.97 V to 3.63 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply VDD
+     - 2.97
+     - 3.3
+     - 3.63
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 100
+     - C
+   * - Bias current into IBIAS
+     -
+     - 20
+     -
+     - uA
+   * - Reference frequency
+     -
+     - 50
+     -
+     - MHz
+   * - Output voltage range
+     - 0.7
+     -
+     - 2.3
+     - V
+   * - EN rise and fall time
+     -
+     -
+     - 20
+     - ns
+
+The benches load OUT with a second-order filter of cap_cmim and rppd (netlist/lf.spice):
+40 pF in series with 10 kOhm, in parallel with 4 pF. REF, FB and EN reach the
+IP through two sg13_hv inverters from a 50 Ohm source with 100 ps edges.
+
+Measurement conditions
+----------------------
+
+Every figure comes from a plain ngspice deck in bench/, except the model's,
+which come from the command bench model/bench.py. bench/measure.py computes
+each figure from what its deck writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Circuit and figure
+   * - top
+     - Whole circuit on the loop filter at 1.5 V. FB runs at 46/51 and then at
+       56/51 of the REF frequency. About one beat is dropped after each
+       change, and the current into the filter is averaged over 51 REF
+       cycles, one whole period of the edge pattern. The ideal tri-state PFD
+       gives 0.549 Icp with FB slow and 0.545 Icp with FB fast.
+   * - startup
+     - Whole circuit, filter discharged to 0 V, REF running and FB low. Time
+       from EN rising until OUT crosses 0.7 V.
+   * - mismatch
+     - core, op1 and op2 with the switches held static, OUT swept from 0.5 V
+       to 2.5 V in 50 mV steps.
+   * - charge
+     - Whole circuit on the filter, REF and FB in phase. Net charge per cycle
+       over four cycles after ten, at a relative tolerance of 1e-5, because
+       Gear integration at the default tolerance biases the integral by about
+       0.2 fC a cycle.
+   * - slope
+     - As charge, with FB delayed by -1000 ps to 1000 ps. Each step is
+       isolated by in-phase cycles, and each sign is fitted through zero
+       against the in-phase charge.
+   * - stability
+     - core, op1 and op2, double injection at op1's input and op2's
+       inverting input from 1 mHz to 1 GHz, with the switches idle and OUT
+       forced, and with UP or DN held and OUT on the filter.
+   * - power
+     - Whole circuit at 1.5 V, REF and FB in phase at 50 MHz. Mean power from
+       the IP's own supply over ten cycles, the 20 uA reference included.
+   * - enable
+     - Whole circuit on the filter, REF and FB in phase. EN low for 0.5 us and
+       high again. Change of OUT across the toggle, settling time and peak
+       excursion.
+   * - model
+     - Block runs, fit, and the model in Icarus and Verilator, as described
+       under Behavioural model.
+
+Every bench runs with Gear integration and a 1 TOhm shunt on every node
+(3.6 pA at most). With the trapezoidal method the pump current alternates by
+about 1.4 % from one time step to the next, and without the shunt the
+operating point at the slow corner with OUT at 0.7 V fails, because nodes
+between two off transistors have no DC path when cold.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and the project's own rows, over the typical
+(tt, 3.3 V, 27 C), slow (ss, 2.97 V, -20 C, wcs passives) and fast (ff,
+3.63 V, 100 C, bcs passives) corners. Extracted means that core and op1 are
+simulated from their extracted layouts (with Magic's wiring capacitance) and
+pfd and op2 from their schematics. Model rows come from the SystemVerilog
+model with tables fitted at the same corner from the extracted blocks.
+Typical is the figure at the typical corner, at 1.5 V where a row runs at
+several output voltages, and the mean where a row is a statistic of mismatch
+samples.
+
+.. include:: electrical.rst
+
+RUN_NOTE
+
+.. image:: mismatch_vs_out.png
+
+.. image:: charge_vs_step.png
+
+.. image:: pm_vs_out.png
+
+The three curves are made by ``doc/figures.py curves`` from the same run. The
+mismatch curves are the transistors' static sweep (every 50 mV) and the
+model's mismatch taken from the charge per cycle that it returns at FB delays
+of -1 ns, 0 and +1 ns. The charge curve is the excess of each phase step's
+window over the in-phase charge, at 1.5 V. The phase margins are the worst of
+three switch states at each output voltage.
+
+Further figures
+---------------
+
+These figures are held to no row. The first four come from the runs of
+``make datasheet`` (doc/datasheet_record.rst, commit 76be202), and the
+enable figures from the enable bench of the CI run named above. All are of the
+extracted core and op1, at the typical, slow and fast corners, and at 0.7 V,
+1.5 V and 2.3 V where the bench runs at several output voltages. Their
+definitions are in design_notes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 8
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+   * - DUMMY error with a whole pump current in DUMMY, UP held, worst over
+       0.7 V to 2.3 V (``dummy.error_up_mv``)
+     - 54.9
+     - 73.6
+     - 63.6
+     - mV
+   * - The same with DN held (``dummy.error_dn_mv``)
+     - 49.1
+     - 70.9
+     - 52.3
+     - mV
+   * - Least saturation margin of the main cascode over both sweeps
+       (``dummy.cascode_margin_mv``)
+     - 72.2
+     - 88.9
+     - 3.4
+     - mV
+   * - Source current while OUT slews up at about 0.45 V/us, at 1.5 V
+       (``slew.up_ua``)
+     - 20.95
+     - 20.87
+     - 21.06
+     - uA
+   * - Sink current while OUT slews down, at 1.5 V (``slew.dn_ua``)
+     - 19.67
+     - 19.60
+     - 19.76
+     - uA
+   * - Worst slewing current against the static one, 0.7 V, 1.5 V and
+       2.3 V (``slew.error_pct``)
+     - 6.7
+     - 7.5
+     - 6.5
+     - %
+   * - Worst lag of N1 behind OUT while slewing (``slew.n1_lag_mv``)
+     - 12.1
+     - 15.6
+     - 12.5
+     - mV
+   * - Leakage into OUT while disabled at 0.7 V, 1.5 V, 2.3 V
+       (``leak.out_na``)
+     - see below
+     - see below
+     - 0.067, 0.039, 0.027
+     - nA
+   * - Largest extra charge of the first ten in-phase cycles after UP was
+       held for 20 cycles, 0.7 V to 2.3 V (``acquire.first_fc``)
+     - 23.1 to 29.8
+     - 24.5 to 32.7
+     - 23.5 to 29.8
+     - fC
+   * - Time until DUMMY is back within 1 mV of OUT (``acquire.recover_ns``)
+     - 145 to 165
+     - 205 to 306
+     - 148 to 185
+     - ns
+   * - The same after DN was held (``acquire.first_dn_fc``)
+     - -30.8 to -23.3
+     - -30.5 to -25.4
+     - -31.9 to -24.6
+     - fC
+   * - Recovery after DN was held (``acquire.recover_dn_ns``)
+     - 165 to 206
+     - 205 to 250
+     - 145 to 167
+     - ns
+ENABLE_ROWS
+
+While UP or DN is held for whole reference periods, as in acquisition, op2
+lets DUMMY sit 50 mV to 75 mV away from OUT, because a folded cascode cannot
+source or sink a whole pump current without that much input error. At the
+fast corner and 0.7 V this leaves the main cascode only 3.4 mV in saturation,
+and at ss, 2.97 V, 100 C it leaves saturation by 38 mV (one scratch run of
+the dummy bench at the corner slow_hot of bench/records.toml). The
+first in-phase pulses after such a period carry 23 fC to 33 fC more than in
+lock while DUMMY recovers, which a PLL sees as about 1.5 ns of phase error
+for a few cycles. In lock the DUMMY error stays under 0.2 mV. While OUT slews,
+the replica loop lets the source run up to 7.5 % high, because the
+compensation capacitor's current reaches GP through N1. Both effects occur
+only during acquisition.
+
+The leakage into OUT while disabled is device leakage only at the fast
+corner. At typical and slow the figure follows the simulator's node shunts,
+because DUMMY floats while disabled, and only shows that the leakage is below
+a few tenths of a nanoampere there. At the fast corner 67 pA moves OUT by
+1.5 mV per millisecond on the bench filter.
+
+Corners outside CI
+------------------
+
+CI runs the three corners of the table above. Two more sets of runs are made
+outside CI by make targets, on the extracted core and op1 and without
+mismatch samples, and are written up by bench/record.py.
+
+``make pvt`` runs the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss,
+2.97 V, 100 C (slow_hot, where the sink has the least headroom at 0.7 V and the
+PFD is slowest) and at ff, 3.63 V, -20 C (fast_cold). Every row is met there
+(doc/pvt_record.rst). The tightest figures are a gain of 19.15 uA at
+fast_cold and 2.3 V, and a phase margin of op2 of 63.2 degrees at fast_cold
+and 2.3 V.
+
+``make crossed`` runs each block's shortest bench (op1_gain, core_replica,
+mismatch, stability, startup, and charge at 1.5 V) at the crossings of the
+supply, temperature and passive ranges: ff at 2.97 V and 100 C, ss at 3.63 V
+and -20 C, ss with bcs passives, ff with wcs passives, and the two corners of
+``make pvt``. No block stopped working and no row was missed
+(doc/crossed_record.rst). The tightest figures are at ff, 2.97 V, 100 C: a
+phase margin of op2 of 60.2 degrees at 0.7 V with UP held, and of the replica
+loop of 65.6 degrees at 1.5 V. Start-up takes at most 1.68 us (ss, 3.63 V,
+-20 C), and op1's gain is at least 76.9 dB.
+
+Both records were made from commit 4f05bc5 with uncommitted changes: the model
+bench and its rows in the sign-off configuration, new measurement functions,
+and Rz of op1's gain bench load lengthened to the 51.4 um of core. No circuit
+was changed.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Cell
+     - Area
+     - Matching
+   * - core
+     - 36956 um2
+     - The NMOS mirror devices (reference, main sink, replica sink, bias
+       outputs, clamp sink) are 6 um fingers in one common-centroid row with
+       dummies at both ends. The main and replica PMOS sources are
+       interleaved about the centre of their row, with the clamp diode
+       outside them, and the cascodes follow the same order. Cc and Rz sit
+       above the NMOS column, with empty lanes between GP, N1 and OUT, so
+       that only 1.3 fF couples GP to N1 around Rz.
+   * - op1
+     - 4055 um2
+     - The input pairs, folding sources, sinks and cascodes are placed in
+       ABBA order, in rows inside guard rings.
+
+Each cell is built by one Magic Tcl script (``make layout``) from the kit's
+device generators, in rows of one-finger devices in guard rings. Both pass the
+kit's DRC and netgen LVS in CI. The pictures are made by ``make pictures``.
+
+.. image:: core_layout.png
+
+.. image:: op1_layout.png
+
+Behavioural model
+-----------------
+
+model/needlepump.sv is a real-number SystemVerilog model for PLL simulations.
+It runs unchanged in Icarus Verilog (``-g2012``) and in Verilator
+(``--binary --timing --sched-zero-delay``), with a time precision of 1 fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Port
+     - Direction
+     - Type
+     - Description
+   * - REF, FB, EN
+     - input
+     - logic
+     - As the pins.
+   * - vout
+     - input
+     - real
+     - OUT voltage in V, read at each event.
+   * - iout
+     - output
+     - real
+     - Current into OUT in A, constant between events.
+   * - qimpulse
+     - output
+     - real
+     - Running total of the reset impulses into OUT in C.
+   * - qcycle
+     - output
+     - real
+     - Net charge into OUT between the last two rising REF edges, in C.
+   * - up, dn
+     - output
+     - logic
+     - PFD state.
+
+The PFD is a tri-state machine. A rising REF edge sets up and a rising FB edge
+sets dn while EN is high. When both are set they clear together after the
+fitted reset pulse W. Between events the pump delivers
+
+    iout = Iup(V) up - Idn(V) dn
+
+with Iup and Idn interpolated linearly in V = vout from the table and held at
+its ends. At each reset the model adds the impulse
+
+    Qr(V) = Q0(V) - (Iup(V) - Idn(V)) W
+
+where Q0(V) is the net charge per cycle of the transistors with REF and FB in
+phase (charge sharing, injection and the reset overlap). With FB late by D the
+charge per cycle is therefore Iup D + Q0, and with FB early by D it is
+Q0 - Idn D.
+
+The tables are fitted at each corner by the model bench (model/bench.py,
+bench ``model`` of signoff/needlepump.toml) from the extracted blocks: Iup and
+Idn from a static sweep of core, op1 and op2 every 0.2 V from 0.5 V to 2.5 V,
+Q0 and W from in-phase transients of the whole circuit at 0.7 V, 1.1 V,
+1.5 V, 1.9 V and 2.3 V. The bench then runs the model in both simulators at
+FB delays of -1 ns, 0 and +1 ns from 0.7 V to 2.3 V in 50 mV steps, takes
+Iup = (Q(+D) - Q(0))/D and Idn = (Q(0) - Q(-D))/D, so that the reset pulse and
+Q0 cancel, and compares that mismatch with a static sweep of the transistors
+every 50 mV that the fit never used (row model_agreement). It fails when a
+simulation fails, when a table is missing or garbled, or when the two
+simulators differ by more than 0.1 aC in a charge or 0.1 ps in static phase
+offset.
+
+The table file is plain numbers in SI units, and the bench writes it as
+tables.txt into its run folder::
+
+    W
+    NI
+    v iup idn        (NI lines, v ascending, currents positive)
+    NQ
+    v q0             (NQ lines, v ascending)
+
+model/loop.sv is the behavioural PLL of the model bench: a 50 MHz reference,
+the model, the bench's loop filter integrated exactly between events, an
+ideal VCO of 500 MHz/V at 20 times the reference and a divide-by-20. It starts
+0.3 V below the lock point, runs 2000 reference cycles (40 us) and prints the
+static phase offset (the mean FB edge time minus REF edge time over the last
+200 cycles, row spo) and the lock time (the last REF edge at which the phase
+error was more than 10 ps from that offset).
+
+SPEED_NOTE
+
+To drop the model into a PLL simulation, instantiate it with the loop's own
+filter, VCO and divider, and pass it a table file of the corner wanted::
+
+    needlepump pump (
+      .REF(ref_clock), .FB(divided), .EN(enable), .vout(v_control),
+      .iout(pump_current), .qimpulse(pump_impulses), .qcycle(charge_per_cycle),
+      .up(), .dn()
+    );
+
+A filter integrates iout over each interval between changes, and adds the
+change of qimpulse as a step of charge. Run it with the table as a plusarg::
+
+    iverilog -g2012 -s loop -o loop.vvp model/needlepump.sv model/loop.sv
+    vvp -n loop.vvp +tables=build/signoff/needlepump/spec/model/typical/tables.txt
+
+``make model`` runs the model bench at the typical corner, which writes that
+table, and prints the model's figures.

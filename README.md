@@ -85,21 +85,47 @@ The pictures are made by `make pictures` (layout/render.py) from the layouts tha
 
 The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it.
 
+## Quick start
+
+```
+python3 -m pip install pytest klayout
+make test
+```
+
+The first command installs the Python packages that the tests and the layout flow import (`.ci/run` does the same, and more, on a bare machine). The second runs everything that CI runs: the tests of the project's own measurement, fitting and model code, the layouts, and `signoff run` on every configuration in signoff/. Only a configuration whose last line is `SIGNOFF PASS` is signed off.
+
 ## Tools
 
-The project needs these tools of the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest and the klayout module (`.ci/run` installs pytest, and the klayout module where it is missing), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. For the drawn blocks (signoff/core.toml, signoff/op1.toml) it also runs the kit's DRC, netgen LVS and Magic's extraction. Each configuration ends with its own verdict, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending. `make test` prints the verdicts of op1 and core first and that of the whole circuit last.
+The project needs these tools of the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5 for the model, GNU make, Python 3 with pytest and the klayout module (`.ci/run` installs pytest, and the klayout module where it is missing), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the typical, slow and fast corners of the locked limits (signoff/needlepump.limits.toml, an exact copy of the locked file), with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. For the drawn blocks (signoff/core.toml, signoff/op1.toml) it also runs the kit's DRC, netgen LVS and Magic's extraction. Each configuration ends with its own verdict, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending. `make test` prints the verdicts of op1 and core first and that of the whole circuit last. The curves of the datasheet need matplotlib (`make figures` only).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
+| `make model` | the model bench at the typical corner: block runs, the fit, the model in Icarus and Verilator, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt |
 | `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
-| `make test` | everything CI runs: the tests of the measurement code, the layouts, then `signoff run` on signoff/op1.toml, signoff/core.toml and signoff/needlepump.toml, each whole |
+| `make test` | everything CI runs |
+| `make pvt` | outside CI: the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss, 2.97 V, 100 C and ff, 3.63 V, -20 C, written up in doc/pvt_record.rst |
+| `make crossed` | outside CI: each block's shortest bench at the crossings of the supply, temperature and passive ranges, written up in doc/crossed_record.rst |
+| `make datasheet` | outside CI: the datasheet figures that no row holds, at the three corners, written up in doc/datasheet_record.rst |
+| `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1552 s of wall time on 8 cores (25.9 minutes, against an aim of 30 minutes).
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. CI_TIME_NOTE
+
+## Behavioural model
+
+model/needlepump.sv is a real-number SystemVerilog model of the PFD and pump for PLL simulations, in Icarus Verilog and Verilator. It takes the REF and FB edges, EN and the OUT voltage, and returns the pump current, its reset impulses and the charge per reference cycle. Its tables (current against OUT for source and sink, in-phase charge against OUT, and the reset pulse) are fitted at each corner from the extracted blocks by the model bench, model/bench.py. doc/datasheet.rst describes its equations, its table file and how to put it in a PLL simulation. For example:
+
+```
+make model
+iverilog -g2012 -s loop -o build/loop.vvp model/needlepump.sv model/loop.sv
+vvp -n build/loop.vvp +tables=build/model/spec/model/typical/tables.txt
+```
+
+runs the behavioural PLL of model/loop.sv (ideal VCO and divider, the bench's loop filter) for 2000 reference cycles and prints its static phase offset and lock time.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the reviews of the plan, of the first transistor cut and of the later changes, with the row or run that covers each. doc/plan_changes.rst lists where the circuit departs from the plan. doc/design_notes.rst records each design failure met so far, with its cause and fix, and how the datasheet figures that no row holds are to be measured.
+doc/datasheet.rst is the reference manual: the design as built, pins, operating conditions, the electrical table of every row over the corners, curves, layout and the model. doc/design_notes.rst records each design failure with its cause and fix, and how the datasheet figures that no row holds are measured. doc/design_review.rst holds the findings of the reviews, with the row or run that covers each. doc/pvt_record.rst, doc/crossed_record.rst and doc/datasheet_record.rst are generated by bench/record.py from the runs outside CI.
