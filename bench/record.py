@@ -741,6 +741,8 @@ def render_rows(record):
         lines.append([escape(name), escape(point.corner), escape(where_text(point.where)),
                       f"{figure} {escape(point.row.unit)}" if figure else "", escape(limit_text(point.row)),
                       escape(point.result), escape(point.run.folder), stamp(point.run.finished)])
+    if not lines:
+        return out + paragraph("These benches have no row, so their figures are listed under Printed figures only.")
     return out + list_table(["Row", "Corner", "Where", "Figure", "Limit", "Result", "Run", "Finished (UTC)"],
                             lines, [16, 14, 10, 12, 14, 10, 16, 14])
 

@@ -65,8 +65,9 @@ Findings on the plan
      - serious
      - The model bench takes Iup and Idn from steps against the in-phase
        charge.
-     - model_agreement and a unit test of the extraction, both pending with
-       the model
+     - row model_agreement at every corner, at most 0.000077 pp (CI run of d3fc97b); tests/test_fit.py
+       checks the extraction with known Iup, Idn, reset pulse and in-phase
+       charge
    * - R6
      - Sinks at gm/Id of about 10 give 3.7 % at three sigma at 1.5 V, too
        close to the 4 % limit.
@@ -88,7 +89,8 @@ Findings on the plan
      - op2 now carries 26 uA in its tails and folding sources and holds
        DUMMY within 76 mV of OUT at 20 uA either way, every corner, 0.7 V to
        2.3 V (scratch run of op2 as a buffer).
-     - datasheet figure of the DUMMY error, pending with the datasheet
+     - datasheet figures dummy.error_up_mv and dummy.error_dn_mv (make
+       datasheet): 49 mV to 74 mV over the corners
    * - R9
      - EN rising while REF and FB run: the replica loop needs 200 ns to
        350 ns to settle GP, and the PFD pumps meanwhile.
@@ -96,21 +98,22 @@ Findings on the plan
      - Settling after EN is a datasheet figure. N1 is parked on OUT while EN
        is low, which keeps it to 0.45 us to 0.8 us over the corners (scratch
        run with UP held).
-     - startup rows cover the wake from 0 V; the enable-toggle bench is
-       pending with the datasheet
+     - startup rows cover the wake from 0 V; enable.settle_us of the enable
+       bench, 0.30 us to 0.40 us (CI run of d3fc97b)
    * - R10
      - Slow corner at 100 C, which CI does not run: the sink has about 50 mV
        of headroom at 0.7 V and the PFD is about 20 % slower.
      - minor
      - Sink sized for 0.1 V of margin at ss, 2.97 V, 100 C. Scratch runs of
        the mismatch bench at ss 100 C and ff -20 C give under 0.001 %.
-     - make pvt, pending
+     - make pvt (doc/pvt_record.rst): every row met at ss, 2.97 V, 100 C and
+       at ff, 3.63 V, -20 C
    * - R11
      - CPU time of one CI run was budgeted at 63 CPU minutes, not the 110
        that the model bench and the planted faults need.
      - minor
      - Budget rewritten, faults aimed at short rows.
-     - CI wall time in the README
+     - CI wall time in the README, 1153 s for the CI run of d3fc97b
 
 Second reading of the plan
 --------------------------
@@ -196,7 +199,7 @@ disabled were not checked by the reviewer.
        only at the falling edge of EN, while the loop is off. A switch in
        series with Rz that opens before GP rises would keep the charge on Cc.
        The step is to be stated in the datasheet.
-     - enable-toggle bench, pending with the datasheet
+     - project row enable, after the fix of F1
 
 Findings on the first transistor cut
 ------------------------------------
@@ -237,9 +240,9 @@ decks of the schematic at the three corners and at ss, 2.97 V, 100 C and ff,
        pump sources 21.0 uA against 19.8 uA static, the Cc current that the
        replica branch feeds through N1.
      - minor
-     - None: it occurs during acquisition only. The figure and its bench
-       are defined in design_notes.rst for the datasheet.
-     - datasheet figure, pending with the datasheet
+     - None: it occurs during acquisition only.
+     - datasheet figures slew.* (make datasheet): the source runs 6.5 % to
+       7.5 % above its static current while OUT slews up
    * - F4
      - op2 holds DUMMY 40 mV to 76 mV off OUT with a whole pump current
        steered into it, and at ss, 2.97 V, 100 C and 0.7 V the main
@@ -247,8 +250,11 @@ decks of the schematic at the three corners and at ss, 2.97 V, 100 C and ff,
      - minor
      - None: in lock the error is under 0.2 mV. The figure, the cascode
        margin and the charge of the first pulses after acquisition are
-       defined in design_notes.rst for the datasheet.
-     - datasheet figure, pending with the datasheet
+       datasheet figures.
+     - datasheet figures dummy.* and acquire.* (make datasheet): DUMMY
+       49 mV to 74 mV off OUT, cascode margin 3.4 mV at the fast corner and
+       -38 mV at ss, 2.97 V, 100 C (one scratch run), first pulses 23 fC to
+       33 fC
    * - F5
      - The slope bench stepped back to back, so each step's window carried
        the previous one's tail, and ran at the default tolerance.

@@ -16,8 +16,10 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import fit  # noqa: E402
+import measure  # noqa: E402
 
 CORNERS = ["typical", "slow", "fast"]
 COLOURS = {"typical": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
@@ -72,6 +74,8 @@ def typical_of(points, row):
     for where, value in at_typical:
         if "vout=1.5" in where or len(at_typical) == 1:
             return value
+    if at_typical and all("sample" in where for where, _ in at_typical):
+        return sum(value for _, value in at_typical) / len(at_typical)
     return None
 
 
@@ -101,7 +105,7 @@ def electrical(run, name):
     for row in rows_of_configuration():
         points = values.get(row["name"])
         about = row["about"].split(" (")[0]
-        label = f"{row['name']}{' (stretch)' if row.get('stretch') else ''}: {about}"
+        label = f"{row['name']}{' (stretch)' if row.get('stretch') else ''}: {about}".replace("|", "\\|")
         if not points:
             cells = ["not measured", "", "", row.get("unit", ""), source_of(row)]
         else:
@@ -122,6 +126,14 @@ def run_folder(run, bench, corner, vout=None):
     if not os.path.isdir(path):
         raise FigureError(f"no run folder {path}")
     return path
+
+
+def slope_rows(path):
+    """Rows of step_ps, charge and cycles of the slope bench, as its own measurement reads them."""
+    try:
+        return measure.read_table(path, 3)
+    except measure.MeasureError as error:
+        raise FigureError(str(error))
 
 
 def curves(run, name):
@@ -156,7 +168,7 @@ def curves(run, name):
     # excess charge of each phase step over the in-phase windows, 1.5 v
     figure, axes = plot.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        rows = fit.read_rows(os.path.join(run_folder(run, "slope", corner, 1.5), "slope.dat"), 3)
+        rows = slope_rows(os.path.join(run_folder(run, "slope", corner, 1.5), "slope.dat"))
         in_phase = [(q, n) for step, q, n in rows if step == 0]
         if not in_phase:
             raise FigureError(f"slope run at {corner} has no in-phase window")

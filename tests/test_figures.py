@@ -44,6 +44,8 @@ def test_typical_of_a_single_figure_and_of_a_statistic():
     assert figures.typical_of([("slow", 5.0), ("typical", 4.0)], {}) == 4.0
     assert figures.typical_of([("typical, 3sigma", -2.0), ("typical, 3sigma", 3.0)], {"statistic": "3sigma"}) == 0.5
     assert figures.typical_of([("slow", 5.0)], {}) is None
+    samples = [("typical sample 1", 1.4), ("typical sample 2", 1.6), ("slow", 3.0)]
+    assert figures.typical_of(samples, {}) == pytest.approx(1.5)
 
 
 def test_limit_text():
@@ -56,3 +58,17 @@ def test_limit_text():
 def test_source_of():
     assert figures.source_of({"figure": "model.agreement_pp"}) == "model"
     assert figures.source_of({"figure": "mismatch.worst_pct"}) == "extracted"
+
+
+def test_slope_rows_skip_comments_and_refuse_garble(tmp_path):
+    path = tmp_path / "slope.dat"
+    path.write_text("* step_ps charge_c cycles\n0 -1e-15 1\n100 1e-15 3\n")
+    assert figures.slope_rows(str(path)) == [[0, -1e-15, 1], [100, 1e-15, 3]]
+    path.write_text("* only a comment\n")
+    with pytest.raises(figures.FigureError):
+        figures.slope_rows(str(path))
+    path.write_text("100 1e-15\n")
+    with pytest.raises(figures.FigureError):
+        figures.slope_rows(str(path))
+    with pytest.raises(figures.FigureError):
+        figures.slope_rows(str(tmp_path / "absent.dat"))

@@ -27,7 +27,7 @@ needlepump is a tri-state phase-frequency detector and differential charge pump 
 
 ## Results
 
-Figures from the CI run of commit b7e8bbf (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. The model is not built yet.
+Figures from the CI run of commit d3fc97b (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. All three configurations ended `SIGNOFF PASS`, and signoff/pending is empty. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every transistor row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. Model rows are of the SystemVerilog model with tables fitted from the extracted blocks at the same corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -42,13 +42,15 @@ Figures from the CI run of commit b7e8bbf (`.ci/run` in a clean clone, 2026-12-2
 | pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.6 deg | fast, 1.9 V | 62.6 to 97.2 | met, extracted |
 | pm_op2: dummy buffer, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 61.8 deg | fast, 0.7 V | 61.8 to 79.0 | met, extracted |
 | power: supply power, 50 MHz in phase | at most 1.1 mW | 0.81 mW | typical | 0.81 | met, extracted |
+| model_agreement: model against extracted mismatch curve, 0.7 V to 2.3 V | at most 0.5 pp | 0.000077 pp | typical | 0.000024 to 0.000077 | met, model |
+| spo (stretch): static phase offset of the model's lock transient | none | 10.7 ps | typical | 0.09 to 16.2 | measured, model |
+| mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00011 % | typical | 0.00007 to 0.00011 | met without mismatch samples, extracted |
+| mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.00086 % | fast | 0.00018 to 0.00086 | met without mismatch samples, extracted |
 | enable (project's own): change of OUT across an EN toggle, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.94 mV | fast, 0.7 V | -0.94 to 0.13 | met, extracted |
-| model_agreement: model against extracted mismatch curve | at most 0.5 pp | | | | open, model not built |
-| spo (stretch): static phase offset of the model's lock transient | none | | | | not measured, model not built |
-| mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00011 % | typical | | met without mismatch samples, extracted |
-| mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.00086 % | fast | | met without mismatch samples, extracted |
+| model_mismatch (project's own): the model's worst mismatch, 0.7 V to 2.3 V | at most 2 % | 0.000071 % | fast | 0.000057 to 0.000071 | met, model |
+| model_mismatch_typical (project's own): the same at typical alone | at most 2 % | 0.000059 % | typical | 0.000059 | met, model |
 
-The mismatch rows without samples show the systematic error of the replica loop alone. signoff/pending lists what is still open: the model and its row, the planted fault that moves a figure of the model, the PVT record outside CI, and the datasheet.
+The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical exists so that the planted fault of the model's path reruns one model bench rather than three. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, and the figures that no row holds.
 
 ### Drawn blocks
 
@@ -64,7 +66,8 @@ Planted faults, each a patch under tests/faults/ that signoff applies to a copy,
 | op1_layout_swap.patch | gate taps of two input-pair fingers exchanged in layout/op1.tcl | lvs of op1 |
 | core_layout_replica_drain.patch | one replica-sink finger tapped to the main sink's node in layout/core.tcl | lvs of core |
 | core_circuit_replica_width.patch | replica sink written at a quarter of its width in netlist/core.spice | lvs of core |
-| op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch |
+| op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch (183 % to 189 %) |
+| core_replica_source_length.patch | replica source entered and drawn at 2 um instead of 2.5 um, which lvs matches | row model_mismatch_typical (24.8 %) |
 
 ![core layout](doc/core_layout.png)
 
@@ -82,8 +85,9 @@ The pictures are made by `make pictures` (layout/render.py) from the layouts tha
 | op2 | netlist/op2.spice | the same topology at about 88 uA, with 2 pF on its output, as the buffer that holds DUMMY |
 | needlepump | netlist/needlepump.spice | the top level with the estimated wire loads between blocks |
 | lf | netlist/lf.spice | bench load: 40 pF in series with 10 kOhm, in parallel with 4 pF (cap_cmim and rppd) |
+| model | model/needlepump.sv, model/loop.sv, model/charge_tb.sv | real-number model of pfd and pump, its behavioural PLL and its charge testbench; model/bench.py fits and runs it (model/fit.py, model/hdl.py) |
 
-The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it.
+The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it. bench/dummy.spice, bench/slew.spice, bench/leak.spice and bench/acquire.spice give datasheet figures that no row holds, and run outside CI from bench/records.toml, which also holds the corners of `make pvt` and `make crossed`.
 
 ## Quick start
 
@@ -112,7 +116,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make datasheet` | outside CI: the datasheet figures that no row holds, at the three corners, written up in doc/datasheet_record.rst |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. CI_TIME_NOTE
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1153 s of wall time on 8 cores (19.2 minutes, against an aim of 30 minutes).
 
 ## Behavioural model
 
