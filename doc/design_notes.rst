@@ -208,6 +208,21 @@ CI over its time aim
    3 us limit, and the drawn blocks are signed off beside the whole circuit.
    The next CI run took 1552 s.
 
+Leakage set by the node shunts
+   At the slow corner the current into OUT of the first leak runs scaled
+   exactly with the inverse of the 1 TOhm node shunt: the shunts on N1 and
+   on the gates of the devices at OUT draw about 16 pA/V, as much as the
+   leakage itself. Fix: the leak deck runs
+   with 100 TOhm shunts (10 PTOhm and above no longer converge at -20 C) and
+   subtracts OUT's own shunt current. Only the fast corner is then set by the
+   devices; elsewhere DUMMY floats and the figure still follows the shunts.
+
+Recovery that never ends
+   In lock every pump pulse kicks DUMMY by about 1.2 mV for about 1 ns, so
+   the first definition of the acquisition bench's recovery time (DUMMY
+   within 1 mV of OUT from then on) was never met. Fix: the error is read on
+   a 1 ns grid that leaves out the first 5 ns after each REF edge.
+
 Runaway servo in the core bench
    The first replica bench of core alone servoed GP with a current-controlled
    source of 1e9 V/A. At the slow corner, with a fault applied, it converged
