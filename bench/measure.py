@@ -42,13 +42,14 @@ def read_table(path, columns):
     return rows
 
 
-def to_float(text, path, number):
+def to_float(text, path, number=None):
+    where = path if number is None else f"{path}:{number}"
     try:
         value = float(text)
     except ValueError:
-        raise MeasureError(f"{path}:{number}: not a number: {text!r}")
+        raise MeasureError(f"{where}: not a number: {text!r}")
     if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: not finite: {text!r}")
+        raise MeasureError(f"{where}: not finite: {text!r}")
     return value
 
 

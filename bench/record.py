@@ -5,12 +5,15 @@ import argparse
 import csv
 import datetime
 import itertools
-import math
 import os
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
 
 
 class RecordError(Exception):
@@ -250,12 +253,9 @@ def parse_status(text):
 
 def to_float(text, place):
     try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{place}: not a number: {text!r}")
-    if not math.isfinite(value):
-        raise RecordError(f"{place}: not finite: {text!r}")
-    return value
+        return measure.to_float(text, place)
+    except measure.MeasureError as error:
+        raise RecordError(str(error))
 
 
 def read_lines(path, name):

@@ -7,7 +7,8 @@ from IHP SG13G2 sg13_hv devices on one supply of 2.97 V to 3.63 V and works
 from -20 C to 100 C. The pump delivers 20 uA, set by the bias input, into the
 loop filter over 0.7 V to 2.3 V on its output. Its up and down currents are
 matched by replica feedback, which holds the mismatch within 2 % over that
-range at every corner for about 0.8 mW.
+range at every corner for 0.81 mW at typical (extracted, CI run named
+under Electrical characteristics).
 
 Operation
 ---------
@@ -43,7 +44,8 @@ Blocks
      - netlist/pfd.spice
      - Two static CMOS flip-flops with reset. The reset path delays only the
        assertion of reset and releases it as soon as either flip-flop output
-       falls, so the blind window after a reset stays under 1 ns. Two
+       falls, so the blind window after a reset stays under 1 ns (0.87 ns at
+       the slow corner, schematic). Two
        single-to-differential converters with cross-coupled inverters give
        UP, UPB, DN and DNB with aligned edges.
    * - core
@@ -71,7 +73,8 @@ Replica loop compensation
 
 GP carries the gates of both 100 um2 PMOS sources, about 0.7 pF, so the
 second pole of the replica loop is near gm_p/(C_GP + C_N1). op1 reaches
-96 uS to 139 uS of transconductance over its input range. Cc is 2.5 pF
+96 uS to 139 uS of transconductance over its input range (scratch runs
+of op1's schematic). Cc is 2.5 pF
 (cap_cmim) from GP to N1, in series with Rz, 13.4 kOhm of rppd, which is about
 1.7/gm_p at typical. Rz keeps the zero in the left half-plane at the fast
 corner, where rppd is at its lowest and 1/gm_p at its highest. The worst
@@ -83,9 +86,9 @@ Output stage of op2
 Whenever UP is held for whole reference periods (start-up from a discharged
 filter, acquisition far from lock) the sink pulls the whole pump current out
 of DUMMY. op2 therefore runs 26 uA tails and folding sources, about 88 uA from
-VDD with its 5 uA bias, and holds DUMMY within 76 mV of OUT with 20 uA in
-either direction at every corner and every output voltage from 0.7 V to
-2.3 V.
+VDD with its 5 uA bias, and holds DUMMY within 74 mV of OUT with a whole
+pump current in either direction at every corner and every output voltage
+from 0.7 V to 2.3 V (dummy bench, extracted, see Further figures).
 
 Enable
 ~~~~~~
@@ -101,7 +104,7 @@ late enable, two long-channel inverters a few nanoseconds behind EN. When EN
 falls, Cc and N1 are therefore cut off before GP rises and before the replica
 source and sink turn off one after the other, and Cc keeps its voltage. When
 EN rises, the switches close while GP is still at VDD, so N1 is kicked by up
-to about 0.9 V, and op1 settles the replica loop within the settling time
+to about 0.9 V (scratch runs of the schematic), and op1 settles the replica loop within the settling time
 given below. The park is open by then, so the kick does not reach OUT.
 
 EN must have edges of 20 ns or less. A slower edge lets the park and the
@@ -116,7 +119,8 @@ at its top swing. A PMOS comparator with a 1.25 uA tail compares OUT with a
 one-sixteenth copy of the sink stack's drain node (about 0.4 V). While OUT is
 below it, GP is tied to a PMOS diode equal to the source on a 20 uA copy of
 IBIAS, so the pump sources its full current. The clamp engages below 0.30 V to
-0.33 V and releases above 0.35 V to 0.39 V over the corners, with hysteresis
+0.33 V and releases above 0.35 V to 0.39 V over the corners (scratch runs of
+the schematic, ss and ff at both temperature ends included), with hysteresis
 from a detector load that is dropped while the clamp is on. The comparator
 input is a gate, so nothing is drawn from OUT.
 
@@ -401,7 +405,7 @@ and at ss, 2.97 V, 100 C it leaves saturation by 38 mV (one scratch run of
 the dummy bench at the corner slow_hot of bench/records.toml). The
 first in-phase pulses after such a period carry 23 fC to 33 fC more than in
 lock while DUMMY recovers, which a PLL sees as about 1.5 ns of phase error
-for a few cycles. In lock the DUMMY error stays under 0.2 mV. While OUT slews,
+for a few cycles. In lock the DUMMY error stays under 0.2 mV (review finding F4, schematic). While OUT slews,
 the replica loop lets the source run up to 7.5 % high, because the
 compensation capacitor's current reaches GP through N1. Both effects occur
 only during acquisition.
@@ -459,7 +463,7 @@ Layout
        interleaved about the centre of their row, with the clamp diode
        outside them, and the cascodes follow the same order. Cc and Rz sit
        above the NMOS column, with empty lanes between GP, N1 and OUT, so
-       that only 1.3 fF couples GP to N1 around Rz.
+       that only 1.3 fF couples GP to N1 around Rz (extracted).
    * - op1
      - 4055 um2
      - The input pairs, folding sources, sinks and cascodes are placed in

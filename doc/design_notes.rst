@@ -223,6 +223,12 @@ Recovery that never ends
    within 1 mV of OUT from then on) was never met. Fix: the error is read on
    a 1 ns grid that leaves out the first 5 ns after each REF edge.
 
+Placeholder check of the model bench
+   The model bench fills its deck templates from @KEY@ placeholders and
+   refused every deck at first, because its check for an unfilled one also
+   matched ngspice's own ``@vdd[dc]``. Fix: the check looks only for
+   ``@NAME@`` in capitals.
+
 Runaway servo in the core bench
    The first replica bench of core alone servoed GP with a current-controlled
    source of 1e9 V/A. At the slow corner, with a fault applied, it converged
@@ -398,8 +404,8 @@ The slew, dummy, leak and acquire benches are run by ``make datasheet``
 gate nothing. Their record is doc/datasheet_record.rst.
 
 Leakage while disabled is real device leakage only at the fast corner, where
-the extracted circuit sources 67 pA into OUT at 0.7 V (the schematic
-119 pA), the same with shunts of 100 TOhm and 10 PTOhm. At typical and slow
+the extracted circuit sources 67 pA into OUT at 0.7 V (a scratch run of
+the schematic gave 119 pA), the same with shunts of 100 TOhm and 10 PTOhm. At typical and slow
 the figure follows the shunt value, because DUMMY floats while disabled and
 OUT leaks towards it through the off steering switches, so it is printed but
 means only that the leakage is below a few tenths of a nanoampere. On the

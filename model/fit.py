@@ -1,6 +1,11 @@
 """Tables of the needlepump model from block runs, and the model's figures from its charges."""
 
-import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import measure  # noqa: E402
 
 LOW_V = 0.7
 HIGH_V = 2.3
@@ -13,48 +18,23 @@ class FitError(Exception):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise FitError(f"{where}: not a number: {text!r}")
-    if not math.isfinite(value):
-        raise FitError(f"{where}: not finite: {text!r}")
-    return value
+        return measure.to_float(text, where)
+    except measure.MeasureError as error:
+        raise FitError(str(error))
 
 
 def read_rows(path, columns):
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    rows = []
-    for line_number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise FitError(f"{path}:{line_number}: expected {columns} columns, got {len(fields)}")
-        rows.append([number(field, f"{path}:{line_number}") for field in fields])
-    if not rows:
-        raise FitError(f"{path}: no data")
-    return rows
+        return measure.read_table(path, columns)
+    except measure.MeasureError as error:
+        raise FitError(str(error))
 
 
 def read_named(path):
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    values = {}
-    for line_number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise FitError(f"{path}:{line_number}: expected 'name value'")
-        values[fields[0]] = number(fields[1], f"{path}:{line_number}")
-    return values
+        return measure.read_values(path)
+    except measure.MeasureError as error:
+        raise FitError(str(error))
 
 
 # static currents

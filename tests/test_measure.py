@@ -684,10 +684,12 @@ def test_slew_fails_on_wrong_sign_missing_or_repeated_windows():
 
 def test_slew_files_from_case():
     figures = measure.run_slew(os.path.join(CASES, "slew"))
-    assert figures["up_ua"] == pytest.approx(20.9485, rel=1e-6)
-    assert figures["dn_ua"] == pytest.approx(19.6664, rel=1e-6)
-    assert figures["n1_lag_mv"] == pytest.approx(12.0979, rel=1e-6)
-    assert figures["ramp_up_v_per_us"] == pytest.approx(0.1 / (1.97697 - 1.767), rel=1e-6)
+    assert figures["up_ua"] == pytest.approx(20.9, rel=1e-9)
+    assert figures["dn_ua"] == pytest.approx(19.65, rel=1e-9)
+    assert figures["error_pct"] == pytest.approx(100 * 1.3 / 19.7, rel=1e-9)
+    assert figures["n1_lag_mv"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["ramp_up_v_per_us"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["ramp_dn_v_per_us"] == pytest.approx(0.4, rel=1e-9)
 
 
 def test_slew_garbled_or_missing_file_fails(tmp_path):
