@@ -277,7 +277,8 @@ signoff/core.toml and signoff/op1.toml. signoff's own table calls each row
 met on the schematic, because pfd and op2 take part as schematics. The rows
 without mismatch samples give the systematic mismatch of the replica loop
 alone, which is about 0.0001 %. The reset pulse that the model bench fits is
-0.47 ns at typical, 0.54 ns at slow and 0.45 ns at fast.
+0.47 ns at typical, 0.54 ns at slow and 0.45 ns at fast. A later CI run of f4257fb, after a change
+to how the fit reads its files, gave a table identical to this one.
 
 .. image:: mismatch_vs_out.png
 

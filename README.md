@@ -116,7 +116,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make datasheet` | outside CI: the datasheet figures that no row holds, at the three corners, written up in doc/datasheet_record.rst |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1153 s of wall time on 8 cores (19.2 minutes, against an aim of 30 minutes).
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1153 s of wall time on 8 cores (19.2 minutes, against an aim of 30 minutes). After a change to how the fit and the records read their files, CI was run again on a clean clone of f4257fb: green in 1194 s, with every configuration at `SIGNOFF PASS`, both planted faults of the whole circuit caught, and a spec/values.csv from which doc/figures.py writes the same electrical table.
 
 ## Behavioural model
 
