@@ -142,10 +142,16 @@ def slope(steps_ps, charges_c, cycles, nominal_ua=20.0):
     return positive, negative, worse
 
 
+def asymmetry(positive_ua, negative_ua, nominal_ua=20.0):
+    """Difference of the two signs' gains in percent of the nominal gain."""
+    return 100 * abs(positive_ua - negative_ua) / nominal_ua
+
+
 def run_slope(folder):
     rows = read_table(os.path.join(folder, "slope.dat"), 3)
     positive, negative, worse = slope(*zip(*rows))
-    return {"gain_pos_ua": positive, "gain_neg_ua": negative, "gain_ua": worse}
+    return {"gain_pos_ua": positive, "gain_neg_ua": negative, "gain_ua": worse,
+            "asymmetry_pct": asymmetry(positive, negative)}
 
 
 # charge

@@ -463,8 +463,13 @@ Layout
        dummies at both ends. The main and replica PMOS sources are
        interleaved about the centre of their row, with the clamp diode
        outside them, and the cascodes follow the same order. Cc and Rz sit
-       above the NMOS column, with empty lanes between GP, N1 and OUT, so
-       that only 1.3 fF couples GP to N1 around Rz (extracted).
+       above the NMOS column, with empty lanes between GP, N1 and OUT. The
+       wiring couples 4.5 fF from the GP side of Rz to its N1 side, around
+       Rz: GP to rz_end 3.21 fF, GP to N1 0.91 fF, cc_top to N1 0.31 fF and
+       cc_top to rz_end 0.11 fF (extracted core of the typical corner,
+       ``signoff sim signoff/needlepump.toml slope --corner typical``).
+       cc_top is the node between the compensation switch at GP and Cc,
+       and rz_end the end of Rz at the switch pair to N1.
    * - op1
      - 4055 um2
      - The input pairs, folding sources, sinks and cascodes are placed in

@@ -275,7 +275,9 @@ Wiring capacitance across Rz
    height of the block to Cc below the rows. pm_op1 at the fast corner and
    1.9 V fell from 57.3 degrees to 52.5 degrees (extracted core). Fix: Cc
    and Rz above the NMOS column, empty lanes between GP, N1 and OUT, and the
-   GP and N1 devices at the lane ends of their rows. GP to N1 is now 1.3 fF.
+   GP and N1 devices at the lane ends of their rows. In the extraction of
+   the present layout GP to N1 is 0.91 fF, and the wiring around Rz, from
+   GP and cc_top to N1 and rz_end, is 4.5 fF in all.
    About 34 fF of the 112 fF on GP is gate-to-well capacitance inside the
    generated fingers and cannot be moved.
 

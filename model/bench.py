@@ -1,7 +1,14 @@
 #!/usr/bin/env python3
-"""Command bench of the needlepump model: block runs at the corner, the fit, and the model
-in Icarus and in Verilator. Prints agreement_pp, worst_pct, spo_ps and their companions."""
+"""Command bench of the needlepump model: block runs at the corner, the fit, the model in
+Icarus and in Verilator, and its comparison with transistor runs that the fit did not use.
 
+With no argument it prints the static figures (agreement_pp, worst_pct), the step
+comparison (gain_pct, step_fc) and the loop figures (spo_ps, lock_us). --pull prints
+the pull comparison (pull_pct), and --full runs the whole step table with a wider
+comparison, the pull and the wake after EN."""
+
+import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -16,12 +23,50 @@ import hdl  # noqa: E402
 
 ROOT = os.path.dirname(MODEL)
 
-IN_PHASE_V = [0.7, 1.1, 1.5, 1.9, 2.3]
-IN_PHASE_CYCLES = 6
-SETTLE_CYCLES = 3
-PHASE_STEP_S = 1e-9
+PERIOD = 20e-9
+FIRST_EDGE = 5e-9
+EDGE = 100e-12
+WINDOW_LEAD = 5e-9
+
+# step runs: one cycle to settle from the operating point, two in-phase reference
+# cycles for Q0, then each step with two in-phase cycles that carry its tail
+SETTLE = 1
+REFERENCE = 2
+GAP = 2
+
+# the step charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
+# over from one input pair to the other, so the fit is denser there
+FIT_V = [0.7, 1.1, 1.3, 1.5, 1.7, 1.9, 2.3]
+COMPARE_V = [0.9, 1.6, 2.1]
+FIT_STEPS = [-1000e-12, -250e-12, -50e-12, 50e-12, 250e-12, 1000e-12]
+COMPARE_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
+FULL_FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
+FULL_COMPARE_V = [1.0, 1.4, 1.8, 2.2]
+FULL_FIT_STEPS = [sign * step * 1e-12 for sign in (-1, 1) for step in (20, 50, 100, 250, 500, 1000)]
+FULL_COMPARE_STEPS = [sign * step * 1e-12 for sign in (-1, 1) for step in (30, 75, 175, 375, 750)]
+WAKE_FIT_V = [0.7, 1.5, 2.3]
+WAKE_COMPARE_V = [1.1, 1.9]
+
+# the static figures take the model's currents from two steps beyond its step table
+NEAR_STEP_S = 2e-9
+FAR_STEP_S = 3e-9
 FINE_V = [round(0.7 + 0.05 * step, 6) for step in range(33)]
+STATIC_POINTS = 28
+RAMP_V = [round(0.05 * step, 6) for step in range(10)]
+RAMP_START_S = 6e-6
+RAMP_RATE = 0.05e6
+
+# blind window search: an edge 50 ps after the pair is lost, one 3 ns after is taken
+BLIND_LOW_S = 50e-12
+BLIND_HIGH_S = 3e-9
+BLIND_STEPS = 8
+
+WAKE_CYCLES = 40
+WAKE_KEPT = 30
+WAKE_SETTLED = 8
+
 LOOP_CYCLES = 2000
+PARALLEL = 8
 
 # both simulators round time to 1 fs, which is 0.02 ac at 20 ua
 SIMULATOR_CHARGE_C = 1e-19
@@ -39,79 +84,197 @@ def environment(name):
     return value
 
 
-def write_deck(template, path, values):
+def fill(template, values):
     with open(os.path.join(MODEL, template)) as handle:
         text = handle.read()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     if re.search(r"@[A-Z]+@", text):
         raise BenchError(f"{template}: a placeholder was left unfilled")
-    with open(path, "w") as handle:
+    return text
+
+
+def ngspice(folder, deck, text):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, deck), "w") as handle:
         handle.write(text)
-
-
-def ngspice(folder, deck):
     log = os.path.join(folder, deck.replace(".spice", ".log"))
     started = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - started
     with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "Error" in text or "error:" in text:
+        output = handle.read()
+    if result.returncode != 0 or "Error" in output or "error:" in output:
         raise BenchError(f"ngspice failed on {deck}, see {log}")
     return seconds
 
 
-def block_runs(folder, header, cells):
-    """Static sweeps and in-phase transients of the transistor netlist; returns the table inputs."""
-    write_deck("static.spice", os.path.join(folder, "static.spice"), {"HEADER": header, "CELLS": cells})
-    ngspice(folder, "static.spice")
+def pwl(edges, stop):
+    """PWL points of a clock from its (rise, fall) times, with the bench's 100 ps edges."""
+    points = ["0 0"]
+    for rise, fall in edges:
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    points.append(f"{stop:.6e} 0")
+    return " ".join(points)
 
-    def sweep(name):
-        return [(row[0], row[1]) for row in fit.read_rows(os.path.join(folder, name), 2)]
 
-    coarse = fit.static_currents(sweep("static_up_coarse.dat"), sweep("static_dn_coarse.dat"))
-    fine = fit.static_currents(sweep("static_up_fine.dat"), sweep("static_dn_fine.dat"))
+def cycle_measures(count, start, name):
+    """meas and echo lines for the charge of count cycles, windows from 5 ns before each REF edge."""
+    lines = []
+    for cycle in range(count):
+        begin = start + cycle * PERIOD - WINDOW_LEAD
+        lines.append(f"meas tran q{cycle} integ i(vsense) from={begin:.6e} to={begin + PERIOD:.6e}")
+        lines.append(f'echo "{cycle} $&q{cycle}" >> {name}')
+    return "\n".join(lines)
 
-    in_phase = []
-    widths = []
-    seconds_per_cycle = None
-    for voltage in IN_PHASE_V:
-        run = os.path.join(folder, f"inphase_{voltage:.1f}")
-        os.makedirs(run, exist_ok=True)
-        write_deck("inphase.spice", os.path.join(run, "inphase.spice"), {
-            "HEADER": header, "CELLS": cells, "ROOT": ROOT, "VOUT": voltage,
-            "STOP": f"{5 + 20 * IN_PHASE_CYCLES}n", "CYCLES": IN_PHASE_CYCLES,
+
+def cycles_of(path, count):
+    rows = [(row[0], row[1]) for row in fit.read_rows(path, 2)]
+    if len(rows) != count:
+        raise BenchError(f"{path}: {len(rows)} cycles written, {count} run")
+    return rows
+
+
+# transistor runs
+
+class Corner:
+    def __init__(self, folder, header, cells):
+        self.folder = folder
+        self.header = header
+        self.cells = cells
+        self.seconds = {}
+
+    def run(self, name, template, values):
+        values = dict(values, HEADER=self.header, CELLS=self.cells, ROOT=ROOT)
+        folder = os.path.join(self.folder, name)
+        self.seconds[name] = ngspice(folder, f"{template}", fill(template, values))
+        return folder
+
+    def static(self):
+        vdd = float(environment("SIGNOFF_VDD"))
+        ramps = {}
+        for state in ("up", "dn"):
+            lines = []
+            for index, voltage in enumerate(RAMP_V):
+                lines.append(f"meas tran i{index} find i(vout) at={RAMP_START_S + voltage / RAMP_RATE:.6e}")
+                lines.append(f'echo "{voltage:.6f} $&i{index}" >> static_{state}_low.dat')
+            ramps[f"RAMP_{state.upper()}"] = "\n".join(lines)
+        folder = self.run("static", "static.spice",
+                          dict(ramps, VDD=f"{vdd:.6g}", STEP=f"{(vdd - 0.5) / STATIC_POINTS:.9g}"))
+
+        def sweep(name):
+            return sorted((row[0], row[1]) for row in fit.read_rows(os.path.join(folder, name), 2))
+
+        wide = fit.static_currents(sweep("static_up_low.dat") + sweep("static_up_high.dat"),
+                                   sweep("static_dn_low.dat") + sweep("static_dn_high.dat"))
+        fine = fit.static_currents(sweep("static_up_fine.dat"), sweep("static_dn_fine.dat"))
+        return wide, fine
+
+    def steps(self, voltage, steps):
+        delays = fit.step_schedule(SETTLE, REFERENCE, steps, GAP)
+        stop = FIRST_EDGE + len(delays) * PERIOD
+        edges = [(FIRST_EDGE + k * PERIOD + delay, FIRST_EDGE + k * PERIOD + PERIOD / 2)
+                 for k, delay in enumerate(delays)]
+        name = f"steps_{voltage:.1f}"
+        folder = self.run(name, "steps.spice", {
+            "VOUT": voltage, "FB": pwl(edges, stop), "STOP": f"{stop:.6e}",
+            "MEASURES": cycle_measures(len(delays), FIRST_EDGE, "steps.dat"),
+            "PULSE": f"{FIRST_EDGE + (SETTLE + REFERENCE - 1) * PERIOD - WINDOW_LEAD:.6e}",
         })
-        seconds = ngspice(run, "inphase.spice")
-        cycles = [(row[0], row[1]) for row in fit.read_rows(os.path.join(run, "inphase_cycles.dat"), 2)]
-        if len(cycles) != IN_PHASE_CYCLES:
-            raise BenchError(f"{run}: {len(cycles)} cycles written, {IN_PHASE_CYCLES} run")
-        in_phase.append((voltage, fit.settled_charge(cycles, SETTLE_CYCLES)))
-        pulse = fit.read_named(os.path.join(run, "inphase_pulse.dat"))
-        for name in ("width_up", "width_dn"):
-            if name not in pulse:
-                raise BenchError(f"{run}: no {name}")
-        widths.append(fit.reset_pulse(pulse["width_up"], pulse["width_dn"]))
-        if voltage == 1.5:
-            seconds_per_cycle = seconds / IN_PHASE_CYCLES
-    return coarse, fine, in_phase, sum(widths) / len(widths), seconds_per_cycle
+        q0, windows = fit.step_windows(cycles_of(os.path.join(folder, "steps.dat"), len(delays)),
+                                       SETTLE, REFERENCE, steps, GAP)
+        pulse = fit.read_named(os.path.join(folder, "steps_pulse.dat"))
+        for key in ("width_up", "width_dn"):
+            if key not in pulse:
+                raise BenchError(f"{folder}: no {key}")
+        return {"q0": q0, "windows": windows, "width": fit.reset_pulse(pulse["width_up"], pulse["width_dn"])}
+
+    def blind(self, lost):
+        """Blind window of REF (lost = "ref") or FB after a pair that the other input completes."""
+        other = "fb" if lost == "ref" else "ref"
+        flag = "up" if lost == "ref" else "dn"
+        first_rise = 2e-9
+        second_rise = first_rise + 2e-9
+
+        def taken(gap):
+            again = second_rise + gap
+            stop = again + 2e-9
+            edges = {lost: [(first_rise, first_rise + 1e-9), (again, stop - 0.2e-9)],
+                     other: [(second_rise, second_rise + 4e-9)]}
+            folder = self.run(f"blind_{lost}", "blind.spice", {
+                "REF": pwl(edges["ref"], stop), "FB": pwl(edges["fb"], stop), "GAP": f"{gap * 1e12:.1f} ps",
+                "FLAG": flag, "PROBE": f"{again + 1.5e-9:.6e}", "STOP": f"{stop:.6e}",
+            })
+            values = fit.read_named(os.path.join(folder, "blind.dat"))
+            for key in ("flag_v", "vdd_v"):
+                if key not in values:
+                    raise BenchError(f"{folder}: no {key}")
+            return values["flag_v"] > values["vdd_v"] / 2
+
+        return fit.threshold(taken, BLIND_LOW_S, BLIND_HIGH_S, BLIND_STEPS)
+
+    def wake(self, voltage):
+        lead = 10e-9
+        first = 10e-9 + lead
+        folder = self.run(f"wake_{voltage:.1f}", "wake.spice", {
+            "VOUT": voltage, "STOP": f"{first + WAKE_CYCLES * PERIOD - WINDOW_LEAD:.6e}",
+            "MEASURES": cycle_measures(WAKE_CYCLES, first, "wake.dat"),
+        })
+        return cycles_of(os.path.join(folder, "wake.dat"), WAKE_CYCLES)
+
+    def pull(self):
+        """bench/top.spice on this corner's netlist: its stimulus, filter and windows."""
+        with open(os.path.join(ROOT, "bench", "top.spice")) as handle:
+            lines = handle.read().splitlines()
+        text = [lines[0], f".include {self.header}", f".include {self.cells}"]
+        for line in lines[1:]:
+            match = re.match(r"\.include (netlist|bench)/(\S+)$", line)
+            text.append(f".include {ROOT}/{match.group(1)}/{match.group(2)}" if match else line)
+        folder = os.path.join(self.folder, "pull")
+        self.seconds["pull"] = ngspice(folder, "top.spice", "\n".join(text) + "\n")
+        values = fit.read_named(os.path.join(folder, "top.dat"))
+        for key in ("charge_slow_c", "charge_fast_c", "window_s"):
+            if key not in values:
+                raise BenchError(f"{folder}: no {key}")
+        return fit.pull_currents(values["charge_slow_c"], values["charge_fast_c"], values["window_s"])
+
+
+def parallel(jobs):
+    """Run {name: callable} on PARALLEL threads, each callable one ngspice run at a time."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {pool.submit(job): name for name, job in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    return results
+
+
+# model runs
+
+def model_run(folder, simulator, bench, tables, args):
+    stdout, seconds = hdl.run(simulator, os.path.join(folder, f"{bench}_{simulator}"),
+                              [os.path.join(MODEL, "needlepump.sv"), os.path.join(MODEL, f"{bench}.sv")],
+                              bench, [f"+tables={tables}"] + args)
+    return stdout, seconds
 
 
 def model_charges(folder, simulator, tables, points):
+    """Mean charge per cycle of the model at each (v, delay in s)."""
+    path = os.path.join(folder, f"points_{simulator}.txt")
+    with open(path, "w") as handle:
+        for voltage, delay in points:
+            handle.write(f"{voltage:.6f} {delay * 1e9:.6f}\n")
     out = os.path.join(folder, f"charges_{simulator}.dat")
-    hdl.run(simulator, os.path.join(folder, f"charge_{simulator}"),
-            [os.path.join(MODEL, "needlepump.sv"), os.path.join(MODEL, "charge_tb.sv")], "charge_tb",
-            [f"+tables={tables}", f"+points={points}", f"+out={out}"])
+    model_run(folder, simulator, "charge_tb", tables, [f"+points={path}", f"+out={out}"])
     rows = fit.read_rows(out, 3)
+    if len(rows) != len(points):
+        raise BenchError(f"{out}: {len(rows)} points returned, {len(points)} asked")
     return [(voltage, delay_ns * 1e-9, charge) for voltage, delay_ns, charge in rows]
 
 
 def model_loop(folder, simulator, tables):
-    stdout, seconds = hdl.run(simulator, os.path.join(folder, f"loop_{simulator}"),
-                              [os.path.join(MODEL, "needlepump.sv"), os.path.join(MODEL, "loop.sv")], "loop",
-                              [f"+tables={tables}", f"+cycles={LOOP_CYCLES}"])
+    stdout, seconds = model_run(folder, simulator, "loop", tables, [f"+cycles={LOOP_CYCLES}"])
     figures = {}
     for line in stdout.splitlines():
         fields = line.split()
@@ -126,47 +289,168 @@ def model_loop(folder, simulator, tables):
     return figures
 
 
+def model_pull(folder, simulator, tables):
+    out = os.path.join(folder, f"pull_{simulator}.dat")
+    model_run(folder, simulator, "pull_tb", tables, [f"+out={out}"])
+    values = fit.read_named(out)
+    for key in ("charge_slow_c", "charge_fast_c", "window_s"):
+        if key not in values:
+            raise BenchError(f"{out}: no {key}")
+    return fit.pull_currents(values["charge_slow_c"], values["charge_fast_c"], values["window_s"])
+
+
+def model_wake(folder, simulator, tables, voltage):
+    out = os.path.join(folder, f"wake_{simulator}_{voltage:.1f}.dat")
+    model_run(folder, simulator, "wake_tb", tables,
+              [f"+vout={voltage}", f"+cycles={WAKE_CYCLES}", f"+out={out}"])
+    return cycles_of(out, WAKE_CYCLES)
+
+
+# figures
+
+def model_windows(charges, voltage, steps):
+    """Q0 and the step windows of the model at one voltage, laid out as the transistor runs."""
+    per_cycle = {round(delay * 1e15): charge for v, delay, charge in charges if abs(v - voltage) < 1e-6}
+    if 0 not in per_cycle:
+        raise BenchError(f"the model has no in-phase charge at {voltage} V")
+    q0 = per_cycle[0]
+    windows = []
+    for step in steps:
+        key = round(step * 1e15)
+        if key not in per_cycle:
+            raise BenchError(f"the model has no charge at {voltage} V and {step * 1e12:.0f} ps")
+        windows.append((step, per_cycle[key] + GAP * q0, 1 + GAP))
+    return q0, windows
+
+
+def step_figures(charges, compare, steps):
+    """Worst gain difference in % of 20 uA, worst step charge difference and worst Q0
+    difference in C, over the comparison voltages."""
+    gain = charge = in_phase = 0.0
+    for voltage, run in compare.items():
+        q0, windows = model_windows(charges, voltage, steps)
+        gain = max(gain, fit.gain_difference_pct(fit.slope_rows(q0, REFERENCE, windows),
+                                                 fit.slope_rows(run["q0"], REFERENCE, run["windows"])))
+        charge = max(charge, fit.step_charge_difference(fit.step_excess(q0, windows),
+                                                        fit.step_excess(run["q0"], run["windows"])))
+        in_phase = max(in_phase, abs(q0 - run["q0"]))
+    return gain, charge, in_phase
+
+
+def static_points():
+    return [(voltage, delay) for voltage in FINE_V
+            for delay in (-FAR_STEP_S, -NEAR_STEP_S, NEAR_STEP_S, FAR_STEP_S)]
+
+
+def compare_points(compare, steps):
+    return [(voltage, delay) for voltage in compare for delay in [0.0] + list(steps)]
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pull", action="store_true", help="the pull comparison alone")
+    parser.add_argument("--full", action="store_true", help="the whole step table, the pull and the wake")
+    options = parser.parse_args()
+
     folder = environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    cells = environment("SIGNOFF_NETLIST")
+    corner = Corner(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    fit_v = FULL_FIT_V if options.full else FIT_V
+    fit_steps = sorted(FULL_FIT_STEPS if options.full else FIT_STEPS)
+    compare_steps = sorted(FULL_COMPARE_STEPS if options.full else COMPARE_STEPS)
+    compare_v = [] if options.pull else FULL_COMPARE_V if options.full else COMPARE_V
 
-    coarse, fine, in_phase, width, transistor_seconds = block_runs(folder, header, cells)
+    # transistor runs, independent of each other
+    jobs = {"static": corner.static,
+            "blind_ref": lambda: corner.blind("ref"),
+            "blind_fb": lambda: corner.blind("fb")}
+    for voltage in fit_v:
+        jobs[("fit", voltage)] = lambda voltage=voltage: corner.steps(voltage, fit_steps)
+    for voltage in compare_v:
+        jobs[("compare", voltage)] = lambda voltage=voltage: corner.steps(voltage, compare_steps)
+    if options.pull or options.full:
+        jobs["pull"] = corner.pull
+    wake_v = WAKE_FIT_V + WAKE_COMPARE_V if options.full else []
+    for voltage in wake_v:
+        jobs[("wake", voltage)] = lambda voltage=voltage: corner.wake(voltage)
+    results = parallel(jobs)
+
+    # fit
+    wide, fine = results["static"]
+    fitted = {voltage: results[("fit", voltage)] for voltage in fit_v}
+    width = sum(run["width"] for run in fitted.values()) / len(fitted)
+    blind = (results["blind_ref"], results["blind_fb"])
+    in_phase = [(voltage, run["q0"]) for voltage, run in fitted.items()]
+    steps, step_rows = fit.step_table({voltage: fit.step_excess(run["q0"], run["windows"])
+                                       for voltage, run in fitted.items()})
+    wake = []
+    if options.full:
+        for voltage in WAKE_FIT_V:
+            _, excess = fit.wake_excess(results[("wake", voltage)], WAKE_KEPT, WAKE_SETTLED)
+            wake.append((voltage, excess))
     tables = os.path.join(folder, "tables.txt")
-    fit.write_tables(tables, width, coarse, in_phase)
+    fit.write_tables(tables, width, blind, wide, in_phase, steps, step_rows, wake)
 
-    points = os.path.join(folder, "points.txt")
-    with open(points, "w") as handle:
-        for voltage in FINE_V:
-            for delay_ns in (-PHASE_STEP_S * 1e9, 0.0, PHASE_STEP_S * 1e9):
-                handle.write(f"{voltage:.6f} {delay_ns:.6f}\n")
-
-    transistor_curve = fit.mismatch_curve(fine)
-    figures = {}
-    charges = {}
-    for simulator in ("icarus", "verilator"):
-        charges[simulator] = model_charges(folder, simulator, tables, points)
-        model_curve = fit.mismatch_curve(fit.model_currents(charges[simulator], PHASE_STEP_S))
-        figures[simulator] = {
-            "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
-            "worst_pct": fit.worst(model_curve),
-        }
-        figures[simulator].update(model_loop(folder, simulator, tables))
-    simulator_charge = fit.simulators_differ(charges["icarus"], charges["verilator"], SIMULATOR_CHARGE_C)
-    simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
-    if simulator_spo > SIMULATOR_SPO_PS:
-        raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
-
-    both = figures.values()
-    print(f"agreement_pp = {max(each['agreement_pp'] for each in both):.6g}")
-    print(f"worst_pct = {max(each['worst_pct'] for each in both):.6g}")
-    print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
-    print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
-    print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
     print(f"reset_ns = {width * 1e9:.6g}")
-    print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
-    for simulator in ("icarus", "verilator"):
-        print(f"speed_{simulator} = {transistor_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
+    print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
+    print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
+
+    simulators = ("icarus", "verilator")
+    if not options.pull:
+        compare = {voltage: results[("compare", voltage)] for voltage in compare_v}
+        points = static_points() + compare_points(compare_v, compare_steps)
+        transistor_curve = fit.mismatch_curve(fine)
+        figures = {}
+        charges = {}
+        for simulator in simulators:
+            charges[simulator] = model_charges(folder, simulator, tables, points)
+            currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
+                                          NEAR_STEP_S, FAR_STEP_S)
+            model_curve = fit.mismatch_curve(currents)
+            gain, step_charge, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
+            figures[simulator] = {
+                "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
+                "worst_pct": fit.worst(model_curve),
+                "gain_pct": gain,
+                "step_fc": step_charge * 1e15,
+                "q0_fc": in_phase_charge * 1e15,
+            }
+            figures[simulator].update(model_loop(folder, simulator, tables))
+        simulator_charge = fit.simulators_differ(charges["icarus"], charges["verilator"], SIMULATOR_CHARGE_C)
+        simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
+        if simulator_spo > SIMULATOR_SPO_PS:
+            raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
+
+        both = figures.values()
+        for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "q0_fc"):
+            print(f"{name} = {max(each[name] for each in both):.6g}")
+        print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
+        print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
+        print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
+        print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
+        cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, GAP))
+        for simulator in simulators:
+            print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
+
+    if options.pull or options.full:
+        transistors = results["pull"]
+        pulls = {simulator: model_pull(folder, simulator, tables) for simulator in simulators}
+        worst = max(fit.pull_difference_pct(pulls[simulator], transistors) for simulator in simulators)
+        print(f"pull_pct = {worst:.6g}")
+        print(f"pull_slow_ua = {transistors[0] * 1e6:.6g}")
+        print(f"pull_fast_ua = {transistors[1] * 1e6:.6g}")
+        print(f"model_pull_slow_ua = {pulls['icarus'][0] * 1e6:.6g}")
+        print(f"model_pull_fast_ua = {pulls['icarus'][1] * 1e6:.6g}")
+
+    if options.full:
+        worst = 0.0
+        for voltage in WAKE_COMPARE_V:
+            q0, transistor = fit.wake_excess(results[("wake", voltage)], WAKE_KEPT, WAKE_SETTLED)
+            for simulator in simulators:
+                _, model = fit.wake_excess(model_wake(folder, simulator, tables, voltage), WAKE_KEPT, WAKE_SETTLED)
+                worst = max(worst, max(abs(m - t) for m, t in zip(model, transistor)))
+            largest = max(transistor, key=abs)
+            print(f"wake_largest_{voltage:.1f}_fc = {largest * 1e15:.6g}")
+        print(f"wake_fc = {worst * 1e15:.6g}")
     return 0
 
 

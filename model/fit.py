@@ -39,18 +39,21 @@ def read_named(path):
 
 # static currents
 
-def static_currents(into_out_up, into_out_down):
+def static_currents(into_out_up, into_out_down, low=LOW_V, high=HIGH_V):
     """(v, Iup, Idn) from the two static sweeps, as magnitudes.
 
     into_out_up is [(v, current into OUT)] with the source steered to OUT, and
     into_out_down the same with the sink steered to OUT (negative for a working pump).
+    Both must be positive from low to high; outside that the sink or the source may
+    run out of headroom, and the table keeps what the transistors gave.
     """
     if [round(v, 6) for v, _ in into_out_up] != [round(v, 6) for v, _ in into_out_down]:
         raise FitError("the two sweeps have different output voltages")
     table = []
     for (voltage, up), (_, down) in zip(into_out_up, into_out_down):
         sink = -down
-        if up <= 0 or sink <= 0:
+        inside = low - GRID_TOLERANCE_V <= voltage <= high + GRID_TOLERANCE_V
+        if inside and (up <= 0 or sink <= 0):
             raise FitError(f"pump current of the wrong sign at {voltage:.3f} V: up {up:.4g} A, down {down:.4g} A")
         table.append((voltage, up, sink))
     ascending(table)
@@ -75,19 +78,7 @@ def mismatch_curve(table):
     return [(voltage, mismatch_pct(up, down)) for voltage, up, down in table]
 
 
-# in-phase charge and reset pulse
-
-def settled_charge(cycles, settle):
-    """Mean charge per cycle of the cycles after the first settle ones."""
-    charges = [charge for _, charge in sorted(cycles)]
-    numbers = [round(index) for index, _ in sorted(cycles)]
-    if numbers != list(range(len(numbers))):
-        raise FitError("cycle numbers are not 0, 1, 2, ...")
-    kept = charges[settle:]
-    if len(kept) < 2:
-        raise FitError(f"{len(charges)} cycles leave fewer than two after {settle} to settle")
-    return sum(kept) / len(kept)
-
+# reset pulse
 
 def reset_pulse(width_up, width_down):
     for name, width in (("up", width_up), ("dn", width_down)):
@@ -96,50 +87,224 @@ def reset_pulse(width_up, width_down):
     return (width_up + width_down) / 2
 
 
+# phase steps
+
+def step_schedule(settle, reference, steps, gap):
+    """FB delay of every cycle of a step run: settle and reference cycles in phase, then
+    each step followed by gap cycles in phase, which carry its tail."""
+    if settle < 0 or reference < 1 or gap < 0:
+        raise FitError("a step run needs a reference cycle and no negative counts")
+    if any(step == 0 for step in steps):
+        raise FitError("a phase step of zero is an in-phase cycle, not a step")
+    delays = [0.0] * (settle + reference)
+    for step in steps:
+        delays += [step] + [0.0] * gap
+    return delays
+
+
+def step_windows(cycles, settle, reference, steps, gap):
+    """In-phase charge per cycle and the window of each step, from the charge of every cycle.
+
+    cycles is [(cycle number, charge)] of a run laid out by step_schedule. Returns Q0,
+    the mean of the reference cycles, and [(step, window charge, cycles in the window)].
+    """
+    numbers = [round(index) for index, _ in cycles]
+    if numbers != list(range(len(cycles))):
+        raise FitError("cycle numbers are not 0, 1, 2, ...")
+    expected = len(step_schedule(settle, reference, steps, gap))
+    if len(cycles) != expected:
+        raise FitError(f"{len(cycles)} cycles written, {expected} run")
+    charges = [charge for _, charge in cycles]
+    q0 = sum(charges[settle:settle + reference]) / reference
+    windows = []
+    for index, step in enumerate(steps):
+        start = settle + reference + index * (1 + gap)
+        windows.append((step, sum(charges[start:start + 1 + gap]), 1 + gap))
+    return q0, windows
+
+
+def step_excess(q0, windows):
+    """Excess charge of each step's window over Q0 in every cycle of it: [(step, dQ)]."""
+    return [(step, charge - count * q0) for step, charge, count in windows]
+
+
+def step_table(runs):
+    """Rows (v, [dQ of each step]) from {v: [(step, dQ)]}, every voltage with the same steps."""
+    voltages = sorted(runs)
+    steps = [step for step, _ in runs[voltages[0]]]
+    if steps != sorted(steps):
+        raise FitError("phase steps are not ascending")
+    for voltage in voltages:
+        if [step for step, _ in runs[voltage]] != steps:
+            raise FitError(f"the steps at {voltage:.3f} V differ from those at {voltages[0]:.3f} V")
+    return steps, [(voltage, [excess for _, excess in runs[voltage]]) for voltage in voltages]
+
+
+def slope_rows(q0, reference, windows):
+    """Windows in the form of the slope bench: (step in ps, charge, cycles), with the
+    in-phase window first, so that bench/measure.py fits each sign against Q0."""
+    return [(0.0, q0 * reference, reference)] + [(step * 1e12, charge, count) for step, charge, count in windows]
+
+
+def gain_difference_pct(model_rows, transistor_rows, nominal_ua=20.0):
+    """Worse difference of the gain of each sign between model and transistors, in % of nominal."""
+    model_up, model_down = gains(model_rows)
+    transistor_up, transistor_down = gains(transistor_rows)
+    return 100 * max(abs(model_up - transistor_up), abs(model_down - transistor_down)) / nominal_ua
+
+
+def gains(rows):
+    try:
+        positive, negative, _ = measure.slope(*zip(*rows))
+    except (measure.MeasureError, TypeError, ValueError) as error:
+        raise FitError(f"gain fit: {error}")
+    return positive, negative
+
+
+def step_charge_difference(model_excess, transistor_excess):
+    """Worst |dQ model - dQ transistors| over the steps, in C."""
+    model = {round(step * 1e15): excess for step, excess in model_excess}
+    if len(model) != len(model_excess) or len(transistor_excess) != len(model_excess):
+        raise FitError("model and transistors have different steps")
+    worst = 0.0
+    for step, excess in transistor_excess:
+        key = round(step * 1e15)
+        if key not in model:
+            raise FitError(f"the model has no step of {step * 1e12:.1f} ps")
+        worst = max(worst, abs(model[key] - excess))
+    return worst
+
+
+# blind window after a reset
+
+def threshold(taken, low, high, iterations):
+    """Least x in (low, high] at which taken(x) is true, to (high - low) / 2**iterations.
+
+    taken(low) must be false and taken(high) true: an edge that comes too soon after
+    the reset is lost, one that comes late enough sets its flag.
+    """
+    if not low < high or iterations < 1:
+        raise FitError("the search needs low < high and at least one step")
+    if taken(low):
+        raise FitError(f"an edge {low * 1e12:.0f} ps after the pair is not lost")
+    if not taken(high):
+        raise FitError(f"an edge {high * 1e12:.0f} ps after the pair is still lost")
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        if taken(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# wake after enable
+
+def wake_excess(cycles, kept, settled):
+    """Excess charge of the first kept cycles after EN rises over the settled charge,
+    the mean of the last settled cycles of the run."""
+    numbers = [round(index) for index, _ in cycles]
+    if numbers != list(range(len(cycles))):
+        raise FitError("cycle numbers are not 0, 1, 2, ...")
+    if kept < 1 or settled < 1 or kept + settled > len(cycles):
+        raise FitError(f"{len(cycles)} cycles cannot give {kept} wake cycles and {settled} settled ones")
+    charges = [charge for _, charge in cycles]
+    q0 = sum(charges[-settled:]) / settled
+    return q0, [charge - q0 for charge in charges[:kept]]
+
+
+# pull toward the faster clock
+
+def pull_currents(charge_slow_c, charge_fast_c, window_s):
+    """Mean current toward the faster clock with FB slow and with FB fast, in A."""
+    if window_s <= 0:
+        raise FitError("window must be positive")
+    return charge_slow_c / window_s, -charge_fast_c / window_s
+
+
+def pull_difference_pct(model, transistors):
+    """Worse of the two |model - transistors| / transistors, in %, from pull_currents of each."""
+    worst = 0.0
+    for model_current, transistor_current in zip(model, transistors):
+        if transistor_current <= 0:
+            raise FitError("the transistors pull away from the faster clock")
+        worst = max(worst, 100 * abs(model_current - transistor_current) / transistor_current)
+    return worst
+
+
 # table file of the model
 
-def write_tables(path, width, static, in_phase):
-    """Write the table file that model/needlepump.sv reads: W, then Iup and Idn, then Q0."""
+def write_tables(path, width, blind, static, in_phase, steps, step_rows, wake=()):
+    """Write the table file that model/needlepump.sv reads.
+
+    width is the reset pulse W and blind the pair (REF, FB) of blind windows, in s;
+    static is [(v, Iup, Idn)], in_phase [(v, Q0)], steps the phase steps in s,
+    step_rows [(v, [dQ of each step])] and wake [(v, [excess charge of each cycle])].
+    """
     ascending(static)
     ascending(in_phase)
-    if len(static) < 2 or len(in_phase) < 2:
+    ascending(step_rows)
+    if len(static) < 2 or len(in_phase) < 2 or len(step_rows) < 2:
         raise FitError("a table needs two points at least")
     if width <= 0:
         raise FitError("the reset pulse must be positive")
-    lines = [f"{width:.9e}", str(len(static))]
+    if len(blind) != 2 or min(blind) < 0:
+        raise FitError("the blind windows of REF and FB must be two numbers, not negative")
+    if list(steps) != sorted(steps) or min(steps) >= 0 or max(steps) <= 0 or 0 in steps:
+        raise FitError("phase steps must ascend, with none zero and both signs")
+    if any(len(row) != len(steps) for _, row in step_rows):
+        raise FitError("a row of the step table lacks a step")
+    if wake:
+        ascending(wake)
+        if len({len(row) for _, row in wake}) != 1:
+            raise FitError("the wake rows have different cycle counts")
+
+    lines = [f"{width:.9e}", f"{blind[0]:.9e} {blind[1]:.9e}", str(len(static))]
     lines += [f"{voltage:.6f} {up:.9e} {down:.9e}" for voltage, up, down in static]
     lines.append(str(len(in_phase)))
     lines += [f"{voltage:.6f} {charge:.9e}" for voltage, charge in in_phase]
+    lines.append(f"{len(step_rows)} {len(steps)}")
+    lines.append(" ".join(f"{step:.6e}" for step in steps))
+    lines += [f"{voltage:.6f} " + " ".join(f"{excess:.9e}" for excess in row) for voltage, row in step_rows]
+    if wake:
+        lines.append(f"{len(wake)} {len(wake[0][1])}")
+        lines += [f"{voltage:.6f} " + " ".join(f"{excess:.9e}" for excess in row) for voltage, row in wake]
+    else:
+        lines.append("0 0")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 # model figures from the charge per cycle
 
-def model_currents(charges, delay_s):
-    """(v, Iup, Idn) from the model's charge per cycle at FB delays of -D, 0 and +D.
+def model_currents(charges, near_s, far_s):
+    """(v, Iup, Idn) from the model's charge per cycle at FB delays of -far, -near, +near, +far.
 
-    charges is [(v, delay in s, charge)]. Iup = (Q(+D) - Q(0)) / D and
-    Idn = (Q(0) - Q(-D)) / D, so that the reset pulse and the in-phase charge cancel.
+    charges is [(v, delay in s, charge)], with both delays beyond the step table, where the
+    static currents carry the pulse. Iup = (Q(+far) - Q(+near)) / (far - near) and
+    Idn = (Q(-near) - Q(-far)) / (far - near), so that the reset pulse, the in-phase
+    charge and the step table cancel.
     """
-    if delay_s <= 0:
-        raise FitError("the phase step must be positive")
+    if not 0 < near_s < far_s:
+        raise FitError("the two phase steps must be positive and ascending")
+    targets = {"minus_far": -far_s, "minus_near": -near_s, "plus_near": near_s, "plus_far": far_s}
     by_voltage = {}
     for voltage, delay, charge in charges:
         key = round(voltage, 6)
-        for name, target in (("minus", -delay_s), ("zero", 0.0), ("plus", delay_s)):
+        for name, target in targets.items():
             if abs(delay - target) <= 1e-15:
                 by_voltage.setdefault(key, {})[name] = charge
                 break
         else:
-            raise FitError(f"delay {delay:.4g} s at {voltage:.3f} V is none of -D, 0, +D")
+            raise FitError(f"delay {delay:.4g} s at {voltage:.3f} V is none of the four steps")
     table = []
+    span = far_s - near_s
     for voltage in sorted(by_voltage):
         point = by_voltage[voltage]
-        if len(point) != 3:
-            raise FitError(f"{voltage:.3f} V lacks a charge at one of -D, 0, +D")
-        up = (point["plus"] - point["zero"]) / delay_s
-        down = (point["zero"] - point["minus"]) / delay_s
+        if len(point) != len(targets):
+            raise FitError(f"{voltage:.3f} V lacks a charge at one of the four steps")
+        up = (point["plus_far"] - point["plus_near"]) / span
+        down = (point["minus_near"] - point["minus_far"]) / span
         if up <= 0 or down <= 0:
             raise FitError(f"model currents of the wrong sign at {voltage:.3f} V")
         table.append((voltage, up, down))

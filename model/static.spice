@@ -13,7 +13,10 @@ vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-vout out 0 1.5
+* the transient takes OUT from 0.5 v to 0 v and back up at 0.05 v/us, so that the start-up
+* clamp is met as a loop rising from a discharged filter meets it. the dc operating point
+* at 0 v does not converge, because the clamp has two states there
+vout out 0 dc 1.5 pwl(0 0.5 5u 0 6u 0 16u 0.5)
 
 xcore up upb dn dnb out dummy gp n1 ibias en bias1 bias2 vdd 0 core
 xop1 n1 out gp bias1 vdd 0 op1
@@ -23,9 +26,12 @@ xop2 out dummy dummy bias2 vdd 0 op2
 set num_threads=1
 let vsupply = @vdd[dc]
 
-* the fit's coarse grid, then the fine grid that only the comparison uses
-dc vout 0.5 2.5 0.2
-wrdata static_up_coarse.dat i(vout)
+* the fit's grid from vdd down to 0.5 v, its rising ramp below, and the fine grid that
+* only the comparison uses
+dc vout @VDD@ 0.5 -@STEP@
+wrdata static_up_high.dat i(vout)
+tran 10n 16u
+@RAMP_UP@
 dc vout 0.5 2.5 0.05
 wrdata static_up_fine.dat i(vout)
 
@@ -33,8 +39,10 @@ alter @vup[dc] = 0
 alter @vupb[dc] = vsupply
 alter @vdn[dc] = vsupply
 alter @vdnb[dc] = 0
-dc vout 0.5 2.5 0.2
-wrdata static_dn_coarse.dat i(vout)
+dc vout @VDD@ 0.5 -@STEP@
+wrdata static_dn_high.dat i(vout)
+tran 10n 16u
+@RAMP_DN@
 dc vout 0.5 2.5 0.05
 wrdata static_dn_fine.dat i(vout)
 .endc

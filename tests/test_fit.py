@@ -17,47 +17,52 @@ def write(folder, name, text):
     return path
 
 
-# charges a pump with Iup, Idn, reset pulse W and in-phase residual Qr delivers at FB delay D
-def pump_charge(up, down, width, residual, delay):
-    if delay >= 0:
-        return up * (delay + width) - down * width + residual
-    return up * width - down * (width - delay) + residual
+# charge a model delivers at FB delay D: Q0, a step table up to 1 ns, and beyond it the
+# static currents Iup and Idn, as model/needlepump.sv defines it
+def model_charge(up, down, delay, q0=2e-15, table_end=1e-9, table_up=21e-15, table_down=-18e-15):
+    if delay > table_end:
+        return q0 + table_up + up * (delay - table_end)
+    if delay < -table_end:
+        return q0 + table_down + down * (delay + table_end)
+    return q0 + delay * 20e-6
 
 
-def charges_of(table, width=0.5e-9, residual=2e-15, step=1e-9):
+def charges_of(table, near=2e-9, far=3e-9):
     rows = []
     for voltage, up, down in table:
-        for delay in (-step, 0.0, step):
-            rows.append((voltage, delay, pump_charge(up, down, width, residual, delay)))
+        for delay in (-far, -near, near, far):
+            rows.append((voltage, delay, model_charge(up, down, delay)))
     return rows
 
 
-def test_model_currents_from_phase_steps():
-    table = fit.model_currents(charges_of([(1.5, 20e-6, 19e-6)]), 1e-9)
+def test_model_currents_from_steps_beyond_the_table():
+    table = fit.model_currents(charges_of([(1.5, 20e-6, 19e-6)]), 2e-9, 3e-9)
     voltage, up, down = table[0]
     assert voltage == 1.5
     assert up == pytest.approx(20e-6, rel=1e-9)
     assert down == pytest.approx(19e-6, rel=1e-9)
-    # the sum of both signs holds the reset pulse and the residual, which the fit must not use
+    # Q0 and the step table hold 1 % of mismatch of their own, which must cancel
     assert fit.mismatch_pct(up, down) == pytest.approx(100 / 19.5, rel=1e-9)
 
 
 def test_model_currents_swapped_step_sign_fails():
     rows = [(v, -d, q) for v, d, q in charges_of([(1.5, 20e-6, 19e-6)])]
     with pytest.raises(fit.FitError):
-        fit.model_currents(rows, 1e-9)
+        fit.model_currents(rows, 2e-9, 3e-9)
 
 
 def test_model_currents_missing_point_fails():
-    rows = charges_of([(1.5, 20e-6, 19e-6)])[:2]
+    rows = charges_of([(1.5, 20e-6, 19e-6)])[:3]
     with pytest.raises(fit.FitError):
-        fit.model_currents(rows, 1e-9)
+        fit.model_currents(rows, 2e-9, 3e-9)
 
 
 def test_model_currents_unknown_delay_fails():
     rows = charges_of([(1.5, 20e-6, 19e-6)]) + [(1.5, 0.5e-9, 1e-15)]
     with pytest.raises(fit.FitError):
-        fit.model_currents(rows, 1e-9)
+        fit.model_currents(rows, 2e-9, 3e-9)
+    with pytest.raises(fit.FitError):
+        fit.model_currents(charges_of([(1.5, 20e-6, 19e-6)]), 3e-9, 2e-9)
 
 
 def test_mismatch_sign_and_scale():
@@ -76,6 +81,11 @@ def test_static_currents_signs():
         fit.static_currents([(0.7, 20e-6)], [(0.9, -19.9e-6)])
     with pytest.raises(fit.FitError):
         fit.static_currents([(0.9, 20e-6), (0.7, 20e-6)], [(0.9, -20e-6), (0.7, -20e-6)])
+    # below 0.7 v the sink may carry nothing, or leak the other way
+    table = fit.static_currents([(0.0, 21e-6), (0.7, 20e-6)], [(0.0, 1e-12), (0.7, -19.9e-6)])
+    assert table[0] == (0.0, 21e-6, -1e-12)
+    with pytest.raises(fit.FitError):
+        fit.static_currents([(0.0, 21e-6), (0.75, 20e-6)], [(0.0, -1e-6), (0.75, 1e-12)])
 
 
 @pytest.mark.parametrize("first, second", [(1.0, -3.0), (-3.0, 1.0)])
@@ -115,15 +125,6 @@ def test_agreement_needs_every_transistor_point():
         fit.agreement_pp(model, transistor)
 
 
-def test_settled_charge_drops_the_first_cycles():
-    cycles = [(0, 5e-15), (1, 2e-15), (2, 1.2e-15), (3, 1e-15), (4, 1e-15), (5, 1.3e-15)]
-    assert fit.settled_charge(cycles, 3) == pytest.approx(1.1e-15)
-    with pytest.raises(fit.FitError):
-        fit.settled_charge(cycles[:4], 3)
-    with pytest.raises(fit.FitError):
-        fit.settled_charge([(0, 1e-15), (2, 1e-15), (3, 1e-15)], 0)
-
-
 def test_reset_pulse_bounds():
     assert fit.reset_pulse(0.5e-9, 0.6e-9) == pytest.approx(0.55e-9)
     with pytest.raises(fit.FitError):
@@ -132,20 +133,181 @@ def test_reset_pulse_bounds():
         fit.reset_pulse(0.5e-9, 20e-9)
 
 
+STATIC = [(0.0, 20.5e-6, 0.0), (1.5, 20e-6, 19e-6)]
+IN_PHASE = [(0.7, 1e-15), (1.5, -2e-15)]
+STEPS = [-1e-9, 1e-9]
+STEP_ROWS = [(0.7, [-19e-15, 20e-15]), (2.3, [-18e-15, 19e-15])]
+
+
 def test_table_file_layout(tmp_path):
     path = tmp_path / "tables.txt"
-    fit.write_tables(str(path), 0.5e-9, [(0.7, 20e-6, 19e-6), (0.9, 21e-6, 19.5e-6)], [(0.7, 1e-15), (1.5, -2e-15)])
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS,
+                     [(1.5, [3e-15, -1e-15, 0.0])])
     lines = path.read_text().split("\n")
     assert float(lines[0]) == pytest.approx(0.5e-9)
-    assert lines[1] == "2"
-    assert [float(x) for x in lines[2].split()] == pytest.approx([0.7, 20e-6, 19e-6])
-    assert lines[4] == "2"
-    assert [float(x) for x in lines[6].split()] == pytest.approx([1.5, -2e-15])
+    assert [float(x) for x in lines[1].split()] == pytest.approx([0.8e-9, 0.9e-9])
+    assert lines[2] == "2"
+    assert [float(x) for x in lines[3].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
+    assert lines[5] == "2"
+    assert [float(x) for x in lines[7].split()] == pytest.approx([1.5, -2e-15])
+    assert lines[8] == "2 2"
+    assert [float(x) for x in lines[9].split()] == pytest.approx([-1e-9, 1e-9])
+    assert [float(x) for x in lines[11].split()] == pytest.approx([2.3, -18e-15, 19e-15])
+    assert lines[12] == "1 3"
+    assert [float(x) for x in lines[13].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
 
 
-def test_table_file_refuses_descending_voltage(tmp_path):
+def test_table_file_without_wake(tmp_path):
+    path = tmp_path / "tables.txt"
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS)
+    assert path.read_text().split("\n")[-2] == "0 0"
+
+
+@pytest.mark.parametrize("change", [
+    {"static": [(0.9, 20e-6, 19e-6), (0.7, 21e-6, 19.5e-6)]},
+    {"blind": (0.8e-9, -0.1e-9)},
+    {"blind": (0.8e-9,)},
+    {"steps": [1e-9, -1e-9]},
+    {"steps": [0.5e-9, 1e-9]},
+    {"step_rows": [(0.7, [-19e-15]), (2.3, [-18e-15, 19e-15])]},
+    {"step_rows": [(2.3, [-19e-15, 20e-15]), (0.7, [-18e-15, 19e-15])]},
+    {"wake": [(0.7, [1e-15, 2e-15]), (1.5, [1e-15])]},
+])
+def test_table_file_refuses_bad_tables(tmp_path, change):
+    values = {"static": STATIC, "blind": (0.8e-9, 0.9e-9), "steps": STEPS, "step_rows": STEP_ROWS, "wake": ()}
+    values.update(change)
     with pytest.raises(fit.FitError):
-        fit.write_tables(str(tmp_path / "t"), 0.5e-9, [(0.9, 20e-6, 19e-6), (0.7, 21e-6, 19.5e-6)], [(0.7, 0), (1.5, 0)])
+        fit.write_tables(str(tmp_path / "t"), 0.5e-9, values["blind"], values["static"], IN_PHASE,
+                         values["steps"], values["step_rows"], values["wake"])
+
+
+# step runs
+
+def test_step_schedule_layout():
+    assert fit.step_schedule(1, 2, [-1e-9, 5e-11], 2) == [0, 0, 0, -1e-9, 0, 0, 5e-11, 0, 0]
+    with pytest.raises(fit.FitError):
+        fit.step_schedule(1, 2, [0.0], 2)
+    with pytest.raises(fit.FitError):
+        fit.step_schedule(1, 0, [1e-9], 2)
+
+
+def test_step_windows_and_excess():
+    # q0 of -0.2 fc; a -1 ns step of -19.5 fc with a tail of -0.3 fc, a +50 ps step of +1 fc
+    charges = [-0.5, -0.2, -0.2, -19.7, -0.5, -0.2, 0.8, -0.2, -0.2]
+    cycles = [(index, charge * 1e-15) for index, charge in enumerate(charges)]
+    q0, windows = fit.step_windows(cycles, 1, 2, [-1e-9, 5e-11], 2)
+    assert q0 == pytest.approx(-0.2e-15)
+    assert windows[0] == (-1e-9, pytest.approx(-20.4e-15), 3)
+    excess = fit.step_excess(q0, windows)
+    assert excess[0] == (-1e-9, pytest.approx(-19.8e-15))
+    assert excess[1] == (5e-11, pytest.approx(1.0e-15))
+    with pytest.raises(fit.FitError):
+        fit.step_windows(cycles[:-1], 1, 2, [-1e-9, 5e-11], 2)
+    with pytest.raises(fit.FitError):
+        fit.step_windows([(index + 1, charge) for index, charge in cycles], 1, 2, [-1e-9, 5e-11], 2)
+
+
+def test_step_table_needs_the_same_steps():
+    steps, rows = fit.step_table({1.5: [(-1e-9, -19e-15), (1e-9, 20e-15)], 0.7: [(-1e-9, -18e-15), (1e-9, 21e-15)]})
+    assert steps == [-1e-9, 1e-9]
+    assert rows == [(0.7, [-18e-15, 21e-15]), (1.5, [-19e-15, 20e-15])]
+    with pytest.raises(fit.FitError):
+        fit.step_table({1.5: [(-1e-9, -19e-15), (1e-9, 20e-15)], 0.7: [(-1e-9, -18e-15), (0.5e-9, 10e-15)]})
+    with pytest.raises(fit.FitError):
+        fit.step_table({1.5: [(1e-9, 20e-15), (-1e-9, -19e-15)]})
+
+
+def windows_of(up_ua, down_ua, q0=-0.2e-15, steps=(-1e-9, -2.5e-10, 2.5e-10, 1e-9)):
+    """Slope-bench rows of a pump with gains up_ua and down_ua and two-cycle tails of nothing."""
+    windows = []
+    for step in steps:
+        gain = up_ua if step > 0 else down_ua
+        windows.append((step, 3 * q0 + gain * 1e-6 * step, 3))
+    return fit.slope_rows(q0, 2, windows)
+
+
+def test_gains_of_each_sign():
+    positive, negative = fit.gains(windows_of(20.5, 19.5))
+    assert positive == pytest.approx(20.5)
+    assert negative == pytest.approx(19.5)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [
+    ((20.0, 19.0), (20.2, 19.0), 1.0),
+    ((20.0, 19.0), (20.0, 19.3), 1.5),
+    ((19.0, 20.0), (20.0, 19.0), 5.0),
+])
+def test_gain_difference_takes_the_worse_sign(model, transistors, expected):
+    assert fit.gain_difference_pct(windows_of(*model), windows_of(*transistors)) == pytest.approx(expected)
+    assert fit.gain_difference_pct(windows_of(*transistors), windows_of(*model)) == pytest.approx(expected)
+
+
+def test_gain_difference_needs_steps_of_both_signs():
+    with pytest.raises(fit.FitError):
+        fit.gain_difference_pct(windows_of(20, 20, steps=(1e-9, 2.5e-10)), windows_of(20, 20))
+
+
+@pytest.mark.parametrize("first, second", [(0.15e-15, -0.05e-15), (-0.05e-15, 0.15e-15)])
+def test_step_charge_difference_in_either_order(first, second):
+    model = [(-1e-9, -20e-15 + first), (5e-11, 1e-15 + second)]
+    transistors = [(-1e-9, -20e-15), (5e-11, 1e-15)]
+    assert fit.step_charge_difference(model, transistors) == pytest.approx(0.15e-15)
+    assert fit.step_charge_difference(transistors, model) == pytest.approx(0.15e-15)
+
+
+def test_step_charge_difference_needs_the_same_steps():
+    with pytest.raises(fit.FitError):
+        fit.step_charge_difference([(-1e-9, 0.0), (5e-11, 0.0)], [(-1e-9, 0.0), (1e-10, 0.0)])
+    with pytest.raises(fit.FitError):
+        fit.step_charge_difference([(-1e-9, 0.0)], [(-1e-9, 0.0), (5e-11, 0.0)])
+
+
+# blind window
+
+def test_threshold_finds_the_edge_that_is_taken():
+    calls = []
+
+    def taken(gap):
+        calls.append(gap)
+        return gap >= 0.79e-9
+
+    found = fit.threshold(taken, 0.05e-9, 3e-9, 8)
+    assert 0.79e-9 <= found <= 0.79e-9 + 2.95e-9 / 256
+    assert len(calls) == 10
+    with pytest.raises(fit.FitError):
+        fit.threshold(lambda gap: True, 0.05e-9, 3e-9, 8)
+    with pytest.raises(fit.FitError):
+        fit.threshold(lambda gap: False, 0.05e-9, 3e-9, 8)
+    with pytest.raises(fit.FitError):
+        fit.threshold(taken, 3e-9, 0.05e-9, 8)
+
+
+# wake and pull
+
+def test_wake_excess_against_the_settled_charge():
+    cycles = [(0, 40e-15), (1, -20e-15), (2, 1e-15), (3, 1e-15), (4, 1e-15)]
+    q0, excess = fit.wake_excess(cycles, 2, 3)
+    assert q0 == pytest.approx(1e-15)
+    assert excess == pytest.approx([39e-15, -21e-15])
+    with pytest.raises(fit.FitError):
+        fit.wake_excess(cycles, 3, 3)
+    with pytest.raises(fit.FitError):
+        fit.wake_excess([(1, 0.0)] + cycles[1:], 2, 3)
+
+
+def test_pull_currents_toward_the_faster_clock():
+    slow, fast = fit.pull_currents(10.8e-6 * 1.02e-6, -9.8e-6 * 1.02e-6, 1.02e-6)
+    assert slow == pytest.approx(10.8e-6)
+    assert fast == pytest.approx(9.8e-6)
+    with pytest.raises(fit.FitError):
+        fit.pull_currents(1e-12, -1e-12, 0.0)
+
+
+@pytest.mark.parametrize("model, expected", [((10.8e-6, 9.604e-6), 2.0), ((11.016e-6, 9.8e-6), 2.0)])
+def test_pull_difference_takes_the_worse_sign(model, expected):
+    assert fit.pull_difference_pct(model, (10.8e-6, 9.8e-6)) == pytest.approx(expected)
+    with pytest.raises(fit.FitError):
+        fit.pull_difference_pct(model, (10.8e-6, -9.8e-6))
 
 
 def test_read_rows_missing_and_garbled(tmp_path):

@@ -163,6 +163,12 @@ def test_slope_file_from_case():
     assert figures["gain_pos_ua"] == pytest.approx(19.5, rel=1e-4)
     assert figures["gain_neg_ua"] == pytest.approx(18.9, rel=1e-4)
     assert figures["gain_ua"] == pytest.approx(18.9, rel=1e-4)
+    assert figures["asymmetry_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("positive, negative", [(20.03, 19.6), (19.6, 20.03)])
+def test_asymmetry_of_the_two_signs(positive, negative):
+    assert measure.asymmetry(positive, negative) == pytest.approx(2.15)
 
 
 def test_slope_garbled_file_fails(tmp_path):

@@ -1,4 +1,4 @@
-needlepump model table, net charge per cycle and reset pulse with REF and FB in phase
+needlepump model table, charge of every cycle with FB stepped against REF
 
 .include @HEADER@
 .include @CELLS@
@@ -13,11 +13,11 @@ vddd vddd 0 {vdd}
 ibias vdd ibias 20u
 ven en 0 {vdd}
 
-* clocks behind 50 ohm and the bench driver
+* clocks behind 50 ohm and the bench driver; fb carries the steps of the run
 vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
 rref refs refd 50
 xdref refd ref vddd 0 driver
-vfb fbs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
+vfb fbs 0 pwl(@FB@)
 rfb fbs fbd 50
 xdfb fbd fb vddd 0 driver
 
@@ -26,31 +26,24 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
-* as in the charge bench, gear integration biases the charge by about 0.2 fc a
-* cycle at the default tolerance
-.option reltol=1e-5
+* reltol 1e-4 and a 200 ps step limit move each cycle's charge by about 0.03 fc
+* against 1e-5 and 50 ps, alike in every cycle, at half the run time
+.option reltol=1e-4
 
-.tran 1n @STOP@ 0 50p
+.tran 1n @STOP@ 0 200p
 
 .control
 set num_threads=1
 run
-let cycle = 0
-while cycle < @CYCLES@
-  let start = 5n + cycle*20n - 5n
-  let stop = start + 20n
-  meas tran q integ i(vsense) from=$&start to=$&stop
-  echo "$&cycle $&q" >> inphase_cycles.dat
-  let cycle = cycle + 1
-end
+@MEASURES@
 
-* reset pulse of the last cycle, where up and dn are both high
+* reset pulse of the last reference cycle, where up and dn are both high
 let vhalf = @vdd[dc] / 2
-let after = 5n + (@CYCLES@ - 1)*20n - 5n
+let after = @PULSE@
 meas tran width_up trig v(xdut.up) val=$&vhalf td=$&after rise=1 targ v(xdut.up) val=$&vhalf td=$&after fall=1
 meas tran width_dn trig v(xdut.dn) val=$&vhalf td=$&after rise=1 targ v(xdut.dn) val=$&vhalf td=$&after fall=1
-echo "width_up $&width_up" > inphase_pulse.dat
-echo "width_dn $&width_dn" >> inphase_pulse.dat
+echo "width_up $&width_up" > steps_pulse.dat
+echo "width_dn $&width_dn" >> steps_pulse.dat
 .endc
 
 .end
