@@ -6,6 +6,7 @@ module charge_tb;
   localparam int MAX_POINTS = 1024;
   localparam int SETTLE = 2;
   localparam int MEASURE = 2;
+  localparam int TABLE_POINTS = 128;
 
   logic ref_clock = 1'b0;
   logic feedback = 1'b0;
@@ -21,7 +22,7 @@ module charge_tb;
   real point_delay [MAX_POINTS];
   int  point_count = 0;
 
-  needlepump pump (
+  needlepump #(.MAX_POINTS(TABLE_POINTS)) pump (
     .REF(ref_clock), .FB(feedback), .EN(enable), .vout(vout),
     .iout(iout), .qimpulse(qimpulse), .qcycle(qcycle), .up(up), .dn(dn)
   );
@@ -61,11 +62,33 @@ module charge_tb;
       $fatal(1, "charge_tb: %s: no points", path);
   endtask
 
+  // cycles + 1 REF edges from a period after now, with FB late by delay;
+  // total sums qcycle over the cycles after the first counted ones
+  task automatic run_cycles(input real delay, input int cycles, input int counted,
+                            output real total);
+    real start;
+    start = $realtime + PERIOD;
+    total = 0.0;
+    fork
+      for (int k = 0; k <= cycles; k++) begin
+        #(start + k * PERIOD - $realtime) ref_clock = 1'b1;
+        #(PERIOD / 2.0) ref_clock = 1'b0;
+      end
+      for (int k = 0; k <= cycles; k++) begin
+        #(start + k * PERIOD + delay - $realtime) feedback = 1'b1;
+        #(PERIOD / 2.0) feedback = 1'b0;
+      end
+      // qcycle is read a quarter period after the REF edge that closes each cycle
+      for (int k = counted + 1; k <= cycles; k++) begin
+        #(start + (k + 0.25) * PERIOD - $realtime) total = total + qcycle;
+      end
+    join
+  endtask
+
   initial begin
     string points_path;
     string out_path;
     int out;
-    real start;
     real total;
 
     if (!$value$plusargs("points=%s", points_path))
@@ -77,31 +100,16 @@ module charge_tb;
     if (out == 0)
       $fatal(1, "charge_tb: cannot write %s", out_path);
 
+    // EN rises once, and in-phase cycles use up the longest wake table
+    vout = point_v[0];
+    #(PERIOD);
+    enable = 1'b1;
+    run_cycles(0.0, TABLE_POINTS + 1, TABLE_POINTS + 1, total);
+
+    // vout changes only while the pfd is idle
     for (int p = 0; p < point_count; p++) begin
-      // pfd held in reset for a period at the new voltage
-      enable = 1'b0;
       vout = point_v[p];
-      #(PERIOD);
-      enable = 1'b1;
-      #(PERIOD);
-      start = $realtime + PERIOD;
-      total = 0.0;
-
-      fork
-        for (int k = 0; k <= SETTLE + MEASURE; k++) begin
-          #(start + k * PERIOD - $realtime) ref_clock = 1'b1;
-          #(PERIOD / 2.0) ref_clock = 1'b0;
-        end
-        for (int k = 0; k <= SETTLE + MEASURE; k++) begin
-          #(start + k * PERIOD + point_delay[p] - $realtime) feedback = 1'b1;
-          #(PERIOD / 2.0) feedback = 1'b0;
-        end
-        // qcycle is read a quarter period after the REF edge that closes each cycle
-        for (int k = SETTLE + 1; k <= SETTLE + MEASURE; k++) begin
-          #(start + (k + 0.25) * PERIOD - $realtime) total = total + qcycle;
-        end
-      join
-
+      run_cycles(point_delay[p], SETTLE + MEASURE, SETTLE, total);
       $fdisplay(out, "%.9e %.9e %.9e", point_v[p], point_delay[p], total / MEASURE);
     end
 

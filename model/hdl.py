@@ -10,7 +10,7 @@ import time
 MODEL = os.path.dirname(os.path.abspath(__file__))
 
 # lines that Icarus and Verilator print for $fatal, $error and runtime faults
-FAULT = re.compile(r"^\s*(FATAL|ERROR|%Fatal|%Error|\[\d+\] %Fatal|\[\d+\] %Error)\b", re.MULTILINE)
+FAULT = re.compile(r"^\s*(FATAL|ERROR|VVP ERROR|%Fatal|%Error|\[\d+\] %Fatal|\[\d+\] %Error)\b", re.MULTILINE)
 
 # delays computed at run time need --sched-zero-delay, without which Verilator
 # stops on its ZERODLY warning
