@@ -301,8 +301,9 @@ def ideal_pull():
 
 def window_charge(pieces, impulses, start, stop):
     """Charge in fC from start to stop ns."""
-    charge = sum(current * max(0.0, min(end, stop) - max(begin, start)) * 1e-9
-                 for begin, end, current in pieces) * 1e9
+    # uA over ns gives fC
+    charge = sum(current * max(0.0, min(end, stop) - max(begin, start))
+                 for begin, end, current in pieces)
     return charge + sum(impulse for time, impulse in impulses if start <= time < stop)
 
 
