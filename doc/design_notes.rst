@@ -328,6 +328,74 @@ Loop stuck at one time
    gave waits that rounded to zero, and the loop woke at the same time for
    ever. Fix: every edge time is rounded to the grid.
 
+Loop variable lost after a break in Verilator
+   In Verilator 5.046 a variable updated inside a ``forever`` loop with a
+   timing control kept its value from before the loop when it was read
+   after a ``break``, so the pull testbench found no windows. Fix: the loop
+   ends by its own condition.
+
+Icarus error with a clean exit
+   A ``case`` on a string in a test testbench made Icarus print "VVP ERROR:
+   %cmp/u operand width mismatch" and still exit with status 0. Fix: the
+   testbench uses an if-else chain, and model/hdl.py treats ``VVP ERROR``
+   lines as faults.
+
+Numbers read in part
+   ``$fscanf`` with ``%e`` read the numeric start of a word such as
+   ``1.5x`` and left the rest to the next entry, so the error named the wrong
+   entry. ``$sscanf`` cannot check a word either, because Verilator accepts
+   ``1e`` as 1. Fix: each entry is read as a word, checked by a small
+   number-syntax function and then converted.
+
+EN low at time 0
+   Icarus runs no process at time 0 for an input that starts low, so a
+   testbench that starts with EN low never restarted the wake count. Fix:
+   the model samples EN in its initial block.
+
+Model tests slowed by Verilator builds
+   With the wake and pull testbenches the model tests went from 20 s to
+   about 100 s, because each Verilator build recompiles its runtime in
+   about 13.5 s. Fix: one build folder per simulator in the tests, so each
+   testbench is built once.
+
+Static table below 0.5 V
+   The model's static table was to run from 0 V to VDD, but the DC sweep of
+   core, op1 and op2 from 0 V stopped at its second point (typical,
+   "timestep too small" at 0.09 V), and a sweep down from VDD stopped at
+   0.37 V, because the start-up clamp has two states there. Fix: the table
+   is swept down from VDD to 0.5 V, and below that OUT is taken by a
+   transient from 0.5 V to 0 V and back up at 0.05 V/us, sampled on the way
+   up, as a loop that rises from a discharged filter meets the clamp. The
+   source then gives 16.6 uA at 0 V and the sink nothing.
+
+Model currents from steps inside the step table
+   The model's static figures took Iup and Idn from its charge at FB delays
+   of -1 ns, 0 and +1 ns. With the step table those charges are the
+   transistors' step charges, whose two signs differ by up to 2 % at 1 ns,
+   and no longer the static currents. Fix: the currents are taken from steps
+   of 2 ns and 3 ns, beyond the table, where the static currents carry the
+   pulse, as Iup = (Q(+3 ns) - Q(+2 ns))/1 ns and the same for Idn.
+
+Step charge between the fit's voltages
+   With the step table fitted at 0.7 V, 1.5 V and 2.3 V, the charge of a 1 ns
+   step at 1.9 V was 0.42 fC (FB early) and 0.26 fC (FB late) away from the
+   table's interpolation, 2 % of the gain (typical, step runs of the model
+   bench's deck at 0.7 V to 2.3 V every 0.1 V to 0.2 V). Cause: the charge
+   of a long step falls by about 0.5 fC between 1.3 V and 1.8 V, where op1
+   hands over from its PMOS input pair to its NMOS pair, and rises again
+   above 1.9 V. Fix: the fit runs at 0.7, 1.1, 1.3, 1.5, 1.7, 1.9 and 2.3 V.
+   The midpoints of those intervals then read within 0.04 fC of the
+   interpolation in the same runs.
+
+Run time of the step runs
+   A step run at the tolerance of the charge bench (reltol 1e-5, 50 ps
+   step limit) took about 7.5 s of CPU a reference cycle with the machine
+   loaded. Fix: the model bench's step and wake runs use reltol 1e-4 and a
+   200 ps step limit, which halves the time. Every cycle's charge then reads
+   about 0.03 fC lower alike, and the excess of a step over the in-phase
+   charge moves by at most 0.04 fC (typical, 1.5 V, steps from -1 ns to
+   1 ns, both settings run).
+
 Datasheet figures and how they are measured
 -------------------------------------------
 

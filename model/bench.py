@@ -35,11 +35,13 @@ REFERENCE = 2
 GAP = 2
 
 # the step charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
-# over from one input pair to the other, so the fit is denser there
+# over from one input pair to the other, so the fit is denser there. CI compares at the
+# middle of that stretch and of the widest interval; make model-record fits and compares
+# the whole table
 FIT_V = [0.7, 1.1, 1.3, 1.5, 1.7, 1.9, 2.3]
-COMPARE_V = [0.9, 1.6, 2.1]
-FIT_STEPS = [-1000e-12, -250e-12, -50e-12, 50e-12, 250e-12, 1000e-12]
-COMPARE_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
+COMPARE_V = [1.6, 2.1]
+FIT_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
+COMPARE_STEPS = FIT_STEPS
 FULL_FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
 FULL_COMPARE_V = [1.0, 1.4, 1.8, 2.2]
 FULL_FIT_STEPS = [sign * step * 1e-12 for sign in (-1, 1) for step in (20, 50, 100, 250, 500, 1000)]
@@ -60,6 +62,15 @@ RAMP_RATE = 0.05e6
 BLIND_LOW_S = 50e-12
 BLIND_HIGH_S = 3e-9
 BLIND_STEPS = 8
+
+# lag of the replica node while OUT ramps: FB held 8 ns late for ten cycles on the filter,
+# one cycle in phase, then ten cycles 8 ns early, fitted over a grid of time constants
+HELD_V = 1.5
+HELD_DELAY_S = 8e-9
+HELD_SETTLE = 2
+HELD_CYCLES = 10
+LAG_TAUS = [5e-9, 10e-9, 15e-9, 20e-9, 30e-9, 45e-9, 70e-9]
+LAG_TRIAL = 100e-6
 
 WAKE_CYCLES = 40
 WAKE_KEPT = 30
@@ -190,6 +201,21 @@ class Corner:
                 raise BenchError(f"{folder}: no {key}")
         return {"q0": q0, "windows": windows, "width": fit.reset_pulse(pulse["width_up"], pulse["width_dn"])}
 
+    def held(self):
+        """Charge of every cycle with FB held late, then early, by HELD_DELAY_S on the loop filter."""
+        delays = [0.0] * HELD_SETTLE + [HELD_DELAY_S] * HELD_CYCLES + [0.0] + [-HELD_DELAY_S] * HELD_CYCLES
+        stop = FIRST_EDGE + len(delays) * PERIOD
+        edges = []
+        for k, delay in enumerate(delays):
+            rise = FIRST_EDGE + k * PERIOD + delay
+            edges.append((rise, rise + PERIOD / 2))
+        folder = self.run("held", "steps.spice", {
+            "VOUT": HELD_V, "FB": pwl(edges, stop), "STOP": f"{stop:.6e}",
+            "MEASURES": cycle_measures(len(delays), FIRST_EDGE, "steps.dat"),
+            "PULSE": f"{FIRST_EDGE + (HELD_SETTLE - 1) * PERIOD - WINDOW_LEAD:.6e}",
+        })
+        return [charge for _, charge in cycles_of(os.path.join(folder, "steps.dat"), len(delays))]
+
     def blind(self, lost):
         """Blind window of REF (lost = "ref") or FB after a pair that the other input completes."""
         other = "fb" if lost == "ref" else "ref"
@@ -299,6 +325,19 @@ def model_pull(folder, simulator, tables):
     return fit.pull_currents(values["charge_slow_c"], values["charge_fast_c"], values["window_s"])
 
 
+def model_held(folder, tables):
+    """The model's charge of every cycle of the held run, in Icarus."""
+    out = tables.replace(".txt", ".dat")
+    model_run(folder, "icarus", "held_tb", tables,
+              [f"+delay_ns={HELD_DELAY_S * 1e9}", f"+cycles={HELD_CYCLES}", f"+settle={HELD_SETTLE}",
+               f"+vstart={HELD_V}", f"+out={out}"])
+    rows = fit.read_rows(out, 3)
+    expected = HELD_SETTLE + 2 * HELD_CYCLES + 1
+    if len(rows) != expected:
+        raise BenchError(f"{out}: {len(rows)} cycles written, {expected} run")
+    return [charge for _, charge, _ in rows]
+
+
 def model_wake(folder, simulator, tables, voltage):
     out = os.path.join(folder, f"wake_{simulator}_{voltage:.1f}.dat")
     model_run(folder, simulator, "wake_tb", tables,
@@ -361,6 +400,7 @@ def main():
 
     # transistor runs, independent of each other
     jobs = {"static": corner.static,
+            "held": corner.held,
             "blind_ref": lambda: corner.blind("ref"),
             "blind_fb": lambda: corner.blind("fb")}
     for voltage in fit_v:
@@ -387,10 +427,20 @@ def main():
         for voltage in WAKE_FIT_V:
             _, excess = fit.wake_excess(results[("wake", voltage)], WAKE_KEPT, WAKE_SETTLED)
             wake.append((voltage, excess))
+    def lagged(g, tau):
+        path = os.path.join(folder, "lag", f"tables_{tau * 1e9:.0f}ns_{g * 1e6:.0f}.txt")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        fit.write_tables(path, width, blind, (g, tau), wide, in_phase, steps, step_rows, wake)
+        return model_held(os.path.dirname(path), path)
+
+    lag_g, lag_tau, lag_rms = fit.lag_fit(results["held"], lagged, LAG_TAUS, LAG_TRIAL)
     tables = os.path.join(folder, "tables.txt")
-    fit.write_tables(tables, width, blind, wide, in_phase, steps, step_rows, wake)
+    fit.write_tables(tables, width, blind, (lag_g, lag_tau), wide, in_phase, steps, step_rows, wake)
 
     print(f"reset_ns = {width * 1e9:.6g}")
+    print(f"lag_g_uav = {lag_g * 1e6:.6g}")
+    print(f"lag_tau_ns = {lag_tau * 1e9:.6g}")
+    print(f"lag_rms_fc = {lag_rms * 1e15:.6g}")
     print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
     print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
 

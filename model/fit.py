@@ -198,6 +198,34 @@ def threshold(taken, low, high, iterations):
     return high
 
 
+# lag of the replica node while OUT ramps
+
+def lag_fit(measured, model, taus, trial):
+    """Lag conductance G and time constant TAU that fit measured per-cycle charges best.
+
+    model(g, tau) returns the model's charge of the same cycles. For each tau the model's
+    charges are taken as linear in G between 0 and trial, G is fitted by least squares and
+    clamped at 0, and the tau with the least residual wins. Returns (G, TAU, rms in C).
+    """
+    if not taus or trial <= 0:
+        raise FitError("the lag fit needs time constants and a positive trial conductance")
+    best = None
+    for tau in taus:
+        base = model(0.0, tau)
+        probe = model(trial, tau)
+        if not (len(base) == len(probe) == len(measured)):
+            raise FitError(f"the lag fit has {len(measured)} measured cycles and {len(base)}, {len(probe)} modelled")
+        slopes = [(high - low) / trial for low, high in zip(base, probe)]
+        excess = [value - low for value, low in zip(measured, base)]
+        weight = sum(slope * slope for slope in slopes)
+        g = max(0.0, sum(slope * value for slope, value in zip(slopes, excess)) / weight) if weight > 0 else 0.0
+        residual = sum((value - g * slope) ** 2 for value, slope in zip(excess, slopes))
+        if best is None or residual < best[2]:
+            best = (g, tau, residual)
+    g, tau, residual = best
+    return g, tau, (residual / len(measured)) ** 0.5
+
+
 # wake after enable
 
 def wake_excess(cycles, kept, settled):
@@ -234,10 +262,11 @@ def pull_difference_pct(model, transistors):
 
 # table file of the model
 
-def write_tables(path, width, blind, static, in_phase, steps, step_rows, wake=()):
+def write_tables(path, width, blind, lag, static, in_phase, steps, step_rows, wake=()):
     """Write the table file that model/needlepump.sv reads.
 
-    width is the reset pulse W and blind the pair (REF, FB) of blind windows, in s;
+    width is the reset pulse W and blind the pair (REF, FB) of blind windows, in s; lag
+    the pair (G in A/V, TAU in s) of the replica lag;
     static is [(v, Iup, Idn)], in_phase [(v, Q0)], steps the phase steps in s,
     step_rows [(v, [dQ of each step])] and wake [(v, [excess charge of each cycle])].
     """
@@ -250,6 +279,8 @@ def write_tables(path, width, blind, static, in_phase, steps, step_rows, wake=()
         raise FitError("the reset pulse must be positive")
     if len(blind) != 2 or min(blind) < 0:
         raise FitError("the blind windows of REF and FB must be two numbers, not negative")
+    if len(lag) != 2 or lag[0] < 0 or lag[1] <= 0:
+        raise FitError("the lag must be a conductance, not negative, and a positive time constant")
     if list(steps) != sorted(steps) or min(steps) >= 0 or max(steps) <= 0 or 0 in steps:
         raise FitError("phase steps must ascend, with none zero and both signs")
     if any(len(row) != len(steps) for _, row in step_rows):
@@ -259,7 +290,7 @@ def write_tables(path, width, blind, static, in_phase, steps, step_rows, wake=()
         if len({len(row) for _, row in wake}) != 1:
             raise FitError("the wake rows have different cycle counts")
 
-    lines = [f"{width:.9e}", f"{blind[0]:.9e} {blind[1]:.9e}", str(len(static))]
+    lines = [f"{width:.9e}", f"{blind[0]:.9e} {blind[1]:.9e}", f"{lag[0]:.9e} {lag[1]:.9e}", str(len(static))]
     lines += [f"{voltage:.6f} {up:.9e} {down:.9e}" for voltage, up, down in static]
     lines.append(str(len(in_phase)))
     lines += [f"{voltage:.6f} {charge:.9e}" for voltage, charge in in_phase]

@@ -141,25 +141,26 @@ STEP_ROWS = [(0.7, [-19e-15, 20e-15]), (2.3, [-18e-15, 19e-15])]
 
 def test_table_file_layout(tmp_path):
     path = tmp_path / "tables.txt"
-    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS,
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), (90e-6, 20e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS,
                      [(1.5, [3e-15, -1e-15, 0.0])])
     lines = path.read_text().split("\n")
     assert float(lines[0]) == pytest.approx(0.5e-9)
     assert [float(x) for x in lines[1].split()] == pytest.approx([0.8e-9, 0.9e-9])
-    assert lines[2] == "2"
-    assert [float(x) for x in lines[3].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
-    assert lines[5] == "2"
-    assert [float(x) for x in lines[7].split()] == pytest.approx([1.5, -2e-15])
-    assert lines[8] == "2 2"
-    assert [float(x) for x in lines[9].split()] == pytest.approx([-1e-9, 1e-9])
-    assert [float(x) for x in lines[11].split()] == pytest.approx([2.3, -18e-15, 19e-15])
-    assert lines[12] == "1 3"
-    assert [float(x) for x in lines[13].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
+    assert [float(x) for x in lines[2].split()] == pytest.approx([90e-6, 20e-9])
+    assert lines[3] == "2"
+    assert [float(x) for x in lines[4].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
+    assert lines[6] == "2"
+    assert [float(x) for x in lines[8].split()] == pytest.approx([1.5, -2e-15])
+    assert lines[9] == "2 2"
+    assert [float(x) for x in lines[10].split()] == pytest.approx([-1e-9, 1e-9])
+    assert [float(x) for x in lines[12].split()] == pytest.approx([2.3, -18e-15, 19e-15])
+    assert lines[13] == "1 3"
+    assert [float(x) for x in lines[14].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
 
 
 def test_table_file_without_wake(tmp_path):
     path = tmp_path / "tables.txt"
-    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS)
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), (0.0, 20e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS)
     assert path.read_text().split("\n")[-2] == "0 0"
 
 
@@ -167,6 +168,8 @@ def test_table_file_without_wake(tmp_path):
     {"static": [(0.9, 20e-6, 19e-6), (0.7, 21e-6, 19.5e-6)]},
     {"blind": (0.8e-9, -0.1e-9)},
     {"blind": (0.8e-9,)},
+    {"lag": (-1e-6, 20e-9)},
+    {"lag": (90e-6, 0.0)},
     {"steps": [1e-9, -1e-9]},
     {"steps": [0.5e-9, 1e-9]},
     {"step_rows": [(0.7, [-19e-15]), (2.3, [-18e-15, 19e-15])]},
@@ -174,10 +177,11 @@ def test_table_file_without_wake(tmp_path):
     {"wake": [(0.7, [1e-15, 2e-15]), (1.5, [1e-15])]},
 ])
 def test_table_file_refuses_bad_tables(tmp_path, change):
-    values = {"static": STATIC, "blind": (0.8e-9, 0.9e-9), "steps": STEPS, "step_rows": STEP_ROWS, "wake": ()}
+    values = {"static": STATIC, "blind": (0.8e-9, 0.9e-9), "lag": (90e-6, 20e-9), "steps": STEPS,
+              "step_rows": STEP_ROWS, "wake": ()}
     values.update(change)
     with pytest.raises(fit.FitError):
-        fit.write_tables(str(tmp_path / "t"), 0.5e-9, values["blind"], values["static"], IN_PHASE,
+        fit.write_tables(str(tmp_path / "t"), 0.5e-9, values["blind"], values["lag"], values["static"], IN_PHASE,
                          values["steps"], values["step_rows"], values["wake"])
 
 
@@ -280,6 +284,37 @@ def test_threshold_finds_the_edge_that_is_taken():
         fit.threshold(lambda gap: False, 0.05e-9, 3e-9, 8)
     with pytest.raises(fit.FitError):
         fit.threshold(taken, 3e-9, 0.05e-9, 8)
+
+
+# lag of the replica node
+
+def lag_model(g, tau, cycles=8):
+    """Charges of a made-up model whose lag adds g times a shape that depends on tau."""
+    shape = [min(1.0, (k + 1) * 10e-9 / tau) * 1e-12 for k in range(cycles)]
+    return [100e-15 + g * value for value in shape]
+
+
+def test_lag_fit_finds_the_conductance_and_time_constant():
+    measured = lag_model(90e-6, 20e-9)
+    g, tau, rms = fit.lag_fit(measured, lag_model, [10e-9, 20e-9, 40e-9], 100e-6)
+    assert g == pytest.approx(90e-6, rel=1e-6)
+    assert tau == 20e-9
+    assert rms == pytest.approx(0.0, abs=1e-21)
+    # the same in the other order of the time constants
+    assert fit.lag_fit(measured, lag_model, [40e-9, 20e-9, 10e-9], 100e-6)[:2] == (pytest.approx(90e-6), 20e-9)
+
+
+def test_lag_fit_clamps_a_negative_conductance():
+    measured = lag_model(-50e-6, 20e-9)
+    g, _, _ = fit.lag_fit(measured, lag_model, [20e-9], 100e-6)
+    assert g == 0.0
+
+
+def test_lag_fit_needs_matching_cycles():
+    with pytest.raises(fit.FitError):
+        fit.lag_fit(lag_model(90e-6, 20e-9)[:-1], lag_model, [20e-9], 100e-6)
+    with pytest.raises(fit.FitError):
+        fit.lag_fit(lag_model(90e-6, 20e-9), lag_model, [], 100e-6)
 
 
 # wake and pull
