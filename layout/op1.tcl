@@ -143,13 +143,16 @@ proc row {name type well layer x top instances} {
 }
 
 # left column, pmos on vdd, right-aligned to the lanes
+# the matched rows end in a dummy finger on each side, tied to the row's well
 set pa {
+    {xfold_end_1 10 2 VDD VDD VDD}
     {xbias_1 10 2 BIAS BIAS VDD}
     {xtopl_1 10 2 foldtopl BIAS VDD}
     {xtopr_1 10 2 foldtopr BIAS VDD}
     {xtopr_2 10 2 foldtopr BIAS VDD}
     {xtopl_2 10 2 foldtopl BIAS VDD}
     {xbias_2 10 2 BIAS BIAS VDD}
+    {xfold_end_2 10 2 VDD VDD VDD}
 }
 set pb {
     {xrefsrc 4 2 vbn BIAS VDD}
@@ -162,10 +165,12 @@ set pb {
     {xncsrc 4 2 vbnc BIAS VDD}
 }
 set pc {
+    {xcasp_end_1 10 1 VDD VDD VDD}
     {xcasptl_1 10 1 mirror vbpc foldtopl}
     {xcasptr_1 10 1 OUT vbpc foldtopr}
     {xcasptr_2 10 1 OUT vbpc foldtopr}
     {xcasptl_2 10 1 mirror vbpc foldtopl}
+    {xcasp_end_2 10 1 VDD VDD VDD}
 }
 set pd {
     {xpcdiode 1 4 vbpc vbpc VDD}
@@ -178,9 +183,12 @@ foreach {name instances} [list pa $pa pb $pb pc $pc pd $pd] {
 
 # right column: pmos input pair in its own well on the tail, then nmos; its
 # tracks are on metal5, so that they never meet those of the left column
+# the input pair's dummies sit on tailp, because a source or drain at vdd in that
+# well would forward-bias its junction
 set x [expr {$lanes_right + 2.5}]
 set y 0
 set y [expr {[row pe pmos tailp metal5 $x $y {
+    {xinp_end_1 6 0.6 tailp tailp tailp}
     {xinpl_1 6 0.6 foldbotl INP tailp}
     {xinpr_1 6 0.6 foldbotr INN tailp}
     {xinpr_2 6 0.6 foldbotr INN tailp}
@@ -189,16 +197,20 @@ set y [expr {[row pe pmos tailp metal5 $x $y {
     {xinpr_3 6 0.6 foldbotr INN tailp}
     {xinpr_4 6 0.6 foldbotr INN tailp}
     {xinpl_4 6 0.6 foldbotl INP tailp}
+    {xinp_end_2 6 0.6 tailp tailp tailp}
 }] - $row_gap}]
 set y [expr {[row na nmos VSS metal5 $x $y {
+    {xinn_end_1 6 2 VSS VSS VSS}
     {xtailn_1 6 2 tailn vbn VSS}
     {xinnl_1 6 0.6 foldtopl INP tailn}
     {xinnr_1 6 0.6 foldtopr INN tailn}
     {xinnr_2 6 0.6 foldtopr INN tailn}
     {xinnl_2 6 0.6 foldtopl INP tailn}
     {xtailn_2 6 2 tailn vbn VSS}
+    {xinn_end_2 6 2 VSS VSS VSS}
 }] - $row_gap}]
 set y [expr {[row nb nmos VSS metal5 $x $y {
+    {xsink_end 5 2 VSS VSS VSS}
     {xsinkl_1 5 2 foldbotl mirror VSS}
     {xsinkr_1 5 2 foldbotr mirror VSS}
     {xsinkr_2 5 2 foldbotr mirror VSS}
@@ -207,6 +219,7 @@ set y [expr {[row nb nmos VSS metal5 $x $y {
     {xcasnr_1 5 1 OUT vbnc foldbotr}
     {xcasnr_2 5 1 OUT vbnc foldbotr}
     {xcasnl_2 5 1 mirror vbnc foldbotl}
+    {xcasn_end 5 1 VSS VSS VSS}
 }] - $row_gap}]
 row nc nmos VSS metal5 $x $y {
     {xrefn_1 1 2 vbn vbn VSS}

@@ -40,4 +40,12 @@ xcasnr OUT vbnc foldbotr VSS sg13_hv_nmos w=10u l=1u ng=2
 xsinkl foldbotl mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 xsinkr foldbotr mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 
+* dummy end fingers of the matched rows, every terminal on the row's well
+xfold_end VDD VDD VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xcasp_end VDD VDD VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+xinp_end tailp tailp tailp tailp sg13_hv_pmos w=12u l=0.6u ng=2
+xinn_end VSS VSS VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+xsink_end VSS VSS VSS VSS sg13_hv_nmos w=5u l=2u ng=1
+xcasn_end VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+
 .ends op1
