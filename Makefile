@@ -70,7 +70,7 @@ CROSSED_AT := charge:vout=1.5
 
 # each bench and corner runs alone on two cores, whatever -j says, and the lock keeps
 # pvt and crossed from running side by side. signoff empties a run folder before it
-# starts, so its output and exit status are kept beside the folder
+# starts, so its command, output and exit status are kept beside the folder
 define record_runs
 @for mag in $(LAYOUTS); do [ -f $$mag ] || { echo "$$mag is missing; make layout builds it"; exit 1; }; done
 rm -rf $(1) && mkdir -p $(1)
@@ -79,9 +79,11 @@ rm -rf $(1) && mkdir -p $(1)
 	for bench in $(3); do \
 		run=$(1)/$$bench-$$corner; \
 		at=; for pair in $(4); do [ "$${pair%%:*}" != $$bench ] || at="--at $${pair#*:}"; done; \
+		command="signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at"; \
+		echo "$${command% }" >$$run.command; \
 		started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
 		echo "$$started $$run $$at"; \
-		flock build/records.lock signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at >$$run.log 2>&1; \
+		flock build/records.lock $$command >$$run.log 2>&1; \
 		status=$$?; \
 		echo "$$status $$started $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >$$run.status; \
 		tail -n 1 $$run.log; \
