@@ -97,7 +97,7 @@ pvt:
 
 crossed:
 	$(call record_runs,build/crossed,$(CROSSED_CORNERS),$(CROSSED_BENCHES),$(CROSSED_AT))
-	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --at "$(CROSSED_AT)" --out doc/crossed_record.rst
+	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --out doc/crossed_record.rst
 
 DATASHEET_CORNERS := typical slow fast
 DATASHEET_BENCHES := dummy slew leak acquire
@@ -106,7 +106,7 @@ DATASHEET_AT := leak:vout=0.7,1.5,2.3 acquire:vout=0.7,1.5,2.3
 .PHONY: datasheet
 datasheet:
 	$(call record_runs,build/datasheet,$(DATASHEET_CORNERS),$(DATASHEET_BENCHES),$(DATASHEET_AT))
-	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --at "$(DATASHEET_AT)" --out doc/datasheet_record.rst
+	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --out doc/datasheet_record.rst
 
 # doc/electrical.rst and the datasheet curves from one signoff run of the whole circuit
 RUN ?= build/signoff/needlepump
