@@ -466,13 +466,17 @@ Layout
        above the NMOS column, with empty lanes between GP, N1 and OUT, so
        that only 1.3 fF couples GP to N1 around Rz (extracted).
    * - op1
-     - 4055 um2
+     - 4475 um2
      - The input pairs, folding sources, sinks and cascodes are placed in
-       ABBA order, in rows inside guard rings.
+       ABBA order, in rows inside guard rings. Each of these rows ends in a
+       dummy finger on both sides, tied to the row's well (tailp for the
+       PMOS input pair).
 
 Each cell is built by one Magic Tcl script (``make layout``) from the kit's
 device generators, in rows of one-finger devices in guard rings. Both pass the
 kit's DRC and netgen LVS in CI. The pictures are made by ``make pictures``.
+op1's area and its 319.1 fF of extracted wiring capacitance are from
+``signoff run signoff/op1.toml`` at commit d21851e, which passed.
 
 .. image:: core_layout.png
 
