@@ -14,15 +14,24 @@ vddd vddd 0 {vdd}
 
 vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
 vfb fbs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
-vens ens 0 pwl(0 {vdd} {tfall} {vdd} {tfall+100p} 0 {trise} 0 {trise+100p} {vdd})
 
 ibias vdd ibias 20u
 rref refs refd 50
 xdref refd ref vddd 0 driver
 rfb fbs fbd 50
 xdfb fbd fb vddd 0 driver
+
+* en_pin=0 drives EN through the bench driver, which squares the edge. en_pin=1 puts
+* linear ramps of 25 ns (20 ns from 10 % to 90 %), the slowest edge that EN allows,
+* straight on the pin through the source's 50 ohm
+.if (en_pin == 1)
+vens ens 0 pwl(0 {vdd} {tfall} {vdd} {tfall+25n} 0 {trise} 0 {trise+25n} {vdd})
+ren ens en 50
+.else
+vens ens 0 pwl(0 {vdd} {tfall} {vdd} {tfall+100p} 0 {trise} 0 {trise+100p} {vdd})
 ren ens end 50
 xden end en vddd 0 driver
+.endif
 
 xdut ref fb en ibias out vdd 0 needlepump
 vsense out lfin 0
@@ -30,7 +39,7 @@ xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
 .tran 1n {trise+trest}
-.csparam per={per} t0={t0} tfall={tfall} trise={trise} trest={trest}
+.csparam per={per} t0={t0} tfall={tfall} trise={trise} trest={trest} en_pin={en_pin}
 
 .control
 set num_threads=1
@@ -47,11 +56,13 @@ let drift_stop = drift_start + per
 meas tran out_before avg v(xlf.mid) from=$&before to=$&tfall
 meas tran out_after avg v(xlf.mid) from=$&after to=$&finish
 meas tran out_drift avg v(xlf.mid) from=$&drift_start to=$&drift_stop
-meas tran out_high max v(out) from=$&tfall to=$&trise
-meas tran out_low min v(out) from=$&tfall to=$&trise
 let half = @vdd[dc]/2
 meas tran en_fall when v(en)=$&half fall=1
 meas tran en_rise when v(en)=$&half rise=1
+* the excursion runs until EN at the pin crosses half the supply again, which a slow
+* edge puts 12.5 ns after trise
+meas tran out_high max v(out) from=$&tfall to=$&en_rise
+meas tran out_low min v(out) from=$&tfall to=$&en_rise
 let change = out_after - out_before
 let drift = out_after - out_drift
 * the first read ends at en falling and the last at trest after en rises, so trest/per

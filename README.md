@@ -89,7 +89,7 @@ The pictures are made by `make pictures` (layout/render.py) from the layouts tha
 | lf | netlist/lf.spice | bench load: 40 pF in series with 10 kOhm, in parallel with 4 pF (cap_cmim and rppd) |
 | model | model/needlepump.sv, model/loop.sv, model/charge_tb.sv | real-number model of pfd and pump, its behavioural PLL and its charge testbench; model/bench.py fits and runs it (model/fit.py, model/hdl.py) |
 
-The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it. bench/dummy.spice, bench/slew.spice, bench/leak.spice and bench/acquire.spice give datasheet figures that no row holds, and run outside CI from bench/records.toml, which also holds the corners of `make pvt` and `make crossed`.
+The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase, once through the bench driver and once with 20 ns edges straight at the pin, and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it. bench/dummy.spice, bench/slew.spice, bench/leak.spice and bench/acquire.spice give datasheet figures that no row holds, and run outside CI from bench/records.toml, which also holds the corners of `make pvt` and `make crossed`.
 
 ## Quick start
 
