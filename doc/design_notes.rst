@@ -198,6 +198,22 @@ In-phase drift in the enable bench
    the bench was shortened to a 0.5 us disable and 1 us after it). The
    literal change is printed as well.
 
+Slow EN edge hidden by the bench driver
+   The enable bench drove EN through the inverter driver, which squares any
+   edge, so the datasheet's peak excursion of OUT (-12.9 mV at fast and
+   0.7 V) was of a sharp edge. With 20 ns edges at the pin the peak reached
+   -16.5 mV there, although the change across the toggle stayed within the
+   row (-0.71 mV, project enable bench at commit 1f593e9, extracted). Fix: the row enable runs every output voltage also with
+   20 ns ramps (10 % to 90 %) straight at the pin through 50 Ohm, and the
+   peak is read until EN crosses half the supply again, which such an edge
+   puts 12.5 ns after the ramp starts.
+
+Topology parameter refused by signoff
+   The enable deck picks its EN source with ``.if (en_pin == 1)``, and
+   signoff refused the row because the deck never used ``{en_pin}``.
+   ngspice's ``.if`` takes no braces. Fix: en_pin is also handed to the
+   control section by ``.csparam``.
+
 CI over its time aim
    With the slope bench isolating its steps at the tighter tolerance, the
    held states in the stability bench, the enable bench and the extracted
@@ -263,6 +279,12 @@ Tracks of two columns shorted
 Minimum metal area
    Pads of 0.3 um by 0.3 um on stacked vias failed M3.d and M4.d (under
    0.144 um2) where no wire continued them. Fix: pads of 0.3 um by 0.5 um.
+
+Planted fault moved by the dummies
+   After op1's NMOS input row gained its dummy fingers, the planted layout
+   fault applied only with a fuzz of 2 lines, because its context began one
+   line above the row. Fix: the patch was rewritten against the new script
+   with its description unchanged, and applies cleanly.
 
 Devices not placed
    Calling ``magic::gencell_makecell`` after setting the box leaves the box in
