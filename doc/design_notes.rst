@@ -203,10 +203,11 @@ Slow EN edge hidden by the bench driver
    edge, so the datasheet's peak excursion of OUT (-12.9 mV at fast and
    0.7 V) was of a sharp edge. With 20 ns edges at the pin the peak reached
    -16.5 mV there, although the change across the toggle stayed within the
-   row (-0.71 mV, project enable bench at commit 1f593e9, extracted). Fix: the row enable runs every output voltage also with
-   20 ns ramps (10 % to 90 %) straight at the pin through 50 Ohm, and the
-   peak is read until EN crosses half the supply again, which such an edge
-   puts 12.5 ns after the ramp starts.
+   row (-0.71 mV, project enable bench at commit 1f593e9, extracted). Fix:
+   the row enable runs every output voltage also with 20 ns ramps (10 % to
+   90 %) straight at the pin through 50 Ohm, and the peak is read until EN
+   crosses half the supply again, which such an edge puts 12.5 ns after the
+   ramp starts.
 
 Topology parameter refused by signoff
    The enable deck picks its EN source with ``.if (en_pin == 1)``, and
@@ -373,9 +374,12 @@ on OUT, on the extracted core and op1. Figures are named
    * - Peak excursion of OUT while disabled
      - ``enable.peak_mv``
      - bench/enable.spice, REF and FB in phase, OUT on the loop filter. EN
-       falls after eight cycles and stays low for 0.5 us. The figure is the
-       larger excursion of OUT from the level of C1's node over the last
-       cycle before EN fell, with its sign.
+       falls after eight cycles and stays low for 0.5 us, once through the
+       bench driver (en_pin=0) and once with 20 ns ramps straight at the
+       pin (en_pin=1). The figure is the larger excursion of OUT from the
+       level of C1's node over the last cycle before EN fell, with its
+       sign, from the start of EN's fall until EN at the pin crosses half
+       the supply on its way up.
    * - Settling after enable
      - ``enable.settle_us``
      - The same run, 1 us after EN rises. The figure is the time from EN
