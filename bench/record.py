@@ -331,11 +331,11 @@ def render_runs(record):
     lines = []
     for run in record.runs:
         extracted = "" if run.extracted is None else ", ".join(sorted(run.extracted)) or "none"
-        lines.append([escape(run.folder), escape(run.corner), literal(run.command) or "not recorded",
+        lines.append([escape(run.folder), escape(run.bench), escape(run.corner), literal(run.command) or "not recorded",
                       "" if run.code is None else str(run.code), stamp(run.started), stamp(run.finished),
                       escape(extracted), escape(outcome(run))])
-    return out + list_table(["Run", "Corner", "Command", "Exit", "Started (UTC)", "Finished (UTC)", "Extracted",
-                             "Outcome"], lines, [14, 10, 28, 5, 11, 11, 8, 13])
+    return out + list_table(["Run", "Bench", "Corner", "Command", "Exit", "Started (UTC)", "Finished (UTC)",
+                             "Extracted", "Outcome"], lines, [13, 8, 9, 26, 4, 10, 10, 8, 12])
 
 
 def render_failures(record):
