@@ -70,7 +70,7 @@ CROSSED_AT := charge:vout=1.5
 
 # each bench and corner runs alone on two cores, whatever -j says, and the lock keeps
 # pvt and crossed from running side by side. signoff empties a run folder before it
-# starts, so its output and exit status are kept beside the folder
+# starts, so its command, output and exit status are kept beside the folder
 define record_runs
 @for mag in $(LAYOUTS); do [ -f $$mag ] || { echo "$$mag is missing; make layout builds it"; exit 1; }; done
 rm -rf $(1) && mkdir -p $(1)
@@ -79,9 +79,11 @@ rm -rf $(1) && mkdir -p $(1)
 	for bench in $(3); do \
 		run=$(1)/$$bench-$$corner; \
 		at=; for pair in $(4); do [ "$${pair%%:*}" != $$bench ] || at="--at $${pair#*:}"; done; \
+		command="signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at"; \
+		echo "$${command% }" >$$run.command; \
 		started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
 		echo "$$started $$run $$at"; \
-		flock build/records.lock signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at >$$run.log 2>&1; \
+		flock build/records.lock $$command >$$run.log 2>&1; \
 		status=$$?; \
 		echo "$$status $$started $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >$$run.status; \
 		tail -n 1 $$run.log; \
@@ -95,7 +97,7 @@ pvt:
 
 crossed:
 	$(call record_runs,build/crossed,$(CROSSED_CORNERS),$(CROSSED_BENCHES),$(CROSSED_AT))
-	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --at "$(CROSSED_AT)" --out doc/crossed_record.rst
+	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --out doc/crossed_record.rst
 
 DATASHEET_CORNERS := typical slow fast
 DATASHEET_BENCHES := dummy slew leak acquire
@@ -104,7 +106,7 @@ DATASHEET_AT := leak:vout=0.7,1.5,2.3 acquire:vout=0.7,1.5,2.3
 .PHONY: datasheet
 datasheet:
 	$(call record_runs,build/datasheet,$(DATASHEET_CORNERS),$(DATASHEET_BENCHES),$(DATASHEET_AT))
-	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --at "$(DATASHEET_AT)" --out doc/datasheet_record.rst
+	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --out doc/datasheet_record.rst
 
 # doc/electrical.rst and the datasheet curves from one signoff run of the whole circuit
 RUN ?= build/signoff/needlepump

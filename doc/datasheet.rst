@@ -471,13 +471,17 @@ Layout
        cc_top is the node between the compensation switch at GP and Cc,
        and rz_end the end of Rz at the switch pair to N1.
    * - op1
-     - 4055 um2
+     - 4475 um2
      - The input pairs, folding sources, sinks and cascodes are placed in
-       ABBA order, in rows inside guard rings.
+       ABBA order, in rows inside guard rings. Each of these rows ends in a
+       dummy finger on both sides, tied to the row's well (tailp for the
+       PMOS input pair).
 
 Each cell is built by one Magic Tcl script (``make layout``) from the kit's
 device generators, in rows of one-finger devices in guard rings. Both pass the
 kit's DRC and netgen LVS in CI. The pictures are made by ``make pictures``.
+op1's area and its 319.1 fF of extracted wiring capacitance are from
+``signoff run signoff/op1.toml`` at commit d21851e, which passed.
 
 .. image:: core_layout.png
 
