@@ -108,6 +108,15 @@ datasheet:
 	$(call record_runs,build/datasheet,$(DATASHEET_CORNERS),$(DATASHEET_BENCHES),$(DATASHEET_AT))
 	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --out doc/datasheet_record.rst
 
+# the model's whole step table, the pull at every corner and the wake; the runs share the
+# cores of the model bench's own processes
+MODEL_CORNERS := typical slow fast
+
+.PHONY: model-record
+model-record:
+	$(call record_runs,build/model-record,$(MODEL_CORNERS),model_full)
+	$(PYTHON) bench/record.py model --runs build/model-record --corners "$(MODEL_CORNERS)" --benches model_full --out doc/model_record.rst
+
 # doc/electrical.rst and the datasheet curves from one signoff run of the whole circuit
 RUN ?= build/signoff/needlepump
 NAME ?= run in $(RUN)

@@ -44,6 +44,17 @@ KINDS = {
             "at the three corners of the locked limits. Their definitions are in design_notes.rst."
         ),
     },
+    "model": {
+        "title": "Model comparison record",
+        "target": "make model-record",
+        "intro": (
+            "The model bench is run outside CI with its whole step table, fitted every 0.2 V from "
+            "0.7 V to 2.3 V with steps of 20 ps to 1 ns of both signs, and compared with transistor "
+            "steps of 30 ps to 750 ps, between the table's, at 1.0 V, 1.4 V, 1.8 V and 2.2 V. The "
+            "same runs compare the model's pull at 10 % frequency error and its wake after EN at "
+            "1.1 V and 1.9 V with the transistors at every corner."
+        ),
+    },
 }
 
 BENCH_BLOCKS = {
@@ -58,6 +69,7 @@ BENCH_BLOCKS = {
     "slew": "the replica loop while OUT slews",
     "leak": "the whole circuit disabled",
     "acquire": "the first pulses after acquisition, whole circuit",
+    "model_full": "the model against transient runs of the whole circuit",
 }
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
