@@ -28,11 +28,19 @@ FIRST_EDGE = 5e-9
 EDGE = 100e-12
 WINDOW_LEAD = 5e-9
 
-# step runs: one cycle to settle from the operating point, two in-phase reference
-# cycles for Q0, then each step with two in-phase cycles that carry its tail
+# step runs: one cycle to settle from the operating point, an in-phase reference cycle
+# for Q0, then each step with the in-phase cycles that carry its tail. A step of 100 ps or
+# more leaves about 0.3 fC in the next cycle and 0.08 fC in the one after (typical, 1 ns);
+# a shorter one leaves under 0.01 fC after one
 SETTLE = 1
-REFERENCE = 2
-GAP = 2
+REFERENCE = 1
+LONG_GAP = 2
+SHORT_GAP = 1
+SHORT_STEP_S = 100e-12
+
+
+def gaps(steps):
+    return [SHORT_GAP if abs(step) < SHORT_STEP_S else LONG_GAP for step in steps]
 
 # the step charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
 # over from one input pair to the other, so the fit is denser there. CI compares at the
@@ -58,19 +66,10 @@ RAMP_V = [round(0.05 * step, 6) for step in range(10)]
 RAMP_START_S = 6e-6
 RAMP_RATE = 0.05e6
 
-# blind window search: an edge 50 ps after the pair is lost, one 3 ns after is taken
+# blind window search to 46 ps: an edge 50 ps after the pair is lost, one 3 ns after is taken
 BLIND_LOW_S = 50e-12
 BLIND_HIGH_S = 3e-9
-BLIND_STEPS = 8
-
-# lag of the replica node while OUT ramps: FB held 8 ns late for ten cycles on the filter,
-# one cycle in phase, then ten cycles 8 ns early, fitted over a grid of time constants
-HELD_V = 1.5
-HELD_DELAY_S = 8e-9
-HELD_SETTLE = 2
-HELD_CYCLES = 10
-LAG_TAUS = [5e-9, 10e-9, 15e-9, 20e-9, 30e-9, 45e-9, 70e-9]
-LAG_TRIAL = 100e-6
+BLIND_STEPS = 6
 
 WAKE_CYCLES = 40
 WAKE_KEPT = 30
@@ -183,7 +182,7 @@ class Corner:
         return wide, fine
 
     def steps(self, voltage, steps):
-        delays = fit.step_schedule(SETTLE, REFERENCE, steps, GAP)
+        delays = fit.step_schedule(SETTLE, REFERENCE, steps, gaps(steps))
         stop = FIRST_EDGE + len(delays) * PERIOD
         edges = [(FIRST_EDGE + k * PERIOD + delay, FIRST_EDGE + k * PERIOD + PERIOD / 2)
                  for k, delay in enumerate(delays)]
@@ -194,27 +193,12 @@ class Corner:
             "PULSE": f"{FIRST_EDGE + (SETTLE + REFERENCE - 1) * PERIOD - WINDOW_LEAD:.6e}",
         })
         q0, windows = fit.step_windows(cycles_of(os.path.join(folder, "steps.dat"), len(delays)),
-                                       SETTLE, REFERENCE, steps, GAP)
+                                       SETTLE, REFERENCE, steps, gaps(steps))
         pulse = fit.read_named(os.path.join(folder, "steps_pulse.dat"))
         for key in ("width_up", "width_dn"):
             if key not in pulse:
                 raise BenchError(f"{folder}: no {key}")
         return {"q0": q0, "windows": windows, "width": fit.reset_pulse(pulse["width_up"], pulse["width_dn"])}
-
-    def held(self):
-        """Charge of every cycle with FB held late, then early, by HELD_DELAY_S on the loop filter."""
-        delays = [0.0] * HELD_SETTLE + [HELD_DELAY_S] * HELD_CYCLES + [0.0] + [-HELD_DELAY_S] * HELD_CYCLES
-        stop = FIRST_EDGE + len(delays) * PERIOD
-        edges = []
-        for k, delay in enumerate(delays):
-            rise = FIRST_EDGE + k * PERIOD + delay
-            edges.append((rise, rise + PERIOD / 2))
-        folder = self.run("held", "steps.spice", {
-            "VOUT": HELD_V, "FB": pwl(edges, stop), "STOP": f"{stop:.6e}",
-            "MEASURES": cycle_measures(len(delays), FIRST_EDGE, "steps.dat"),
-            "PULSE": f"{FIRST_EDGE + (HELD_SETTLE - 1) * PERIOD - WINDOW_LEAD:.6e}",
-        })
-        return [charge for _, charge in cycles_of(os.path.join(folder, "steps.dat"), len(delays))]
 
     def blind(self, lost):
         """Blind window of REF (lost = "ref") or FB after a pair that the other input completes."""
@@ -325,19 +309,6 @@ def model_pull(folder, simulator, tables):
     return fit.pull_currents(values["charge_slow_c"], values["charge_fast_c"], values["window_s"])
 
 
-def model_held(folder, tables):
-    """The model's charge of every cycle of the held run, in Icarus."""
-    out = tables.replace(".txt", ".dat")
-    model_run(folder, "icarus", "held_tb", tables,
-              [f"+delay_ns={HELD_DELAY_S * 1e9}", f"+cycles={HELD_CYCLES}", f"+settle={HELD_SETTLE}",
-               f"+vstart={HELD_V}", f"+out={out}"])
-    rows = fit.read_rows(out, 3)
-    expected = HELD_SETTLE + 2 * HELD_CYCLES + 1
-    if len(rows) != expected:
-        raise BenchError(f"{out}: {len(rows)} cycles written, {expected} run")
-    return [charge for _, charge, _ in rows]
-
-
 def model_wake(folder, simulator, tables, voltage):
     out = os.path.join(folder, f"wake_{simulator}_{voltage:.1f}.dat")
     model_run(folder, simulator, "wake_tb", tables,
@@ -358,22 +329,26 @@ def model_windows(charges, voltage, steps):
         key = round(step * 1e15)
         if key not in per_cycle:
             raise BenchError(f"the model has no charge at {voltage} V and {step * 1e12:.0f} ps")
-        windows.append((step, per_cycle[key] + GAP * q0, 1 + GAP))
+        gap = gaps([step])[0]
+        windows.append((step, per_cycle[key] + gap * q0, 1 + gap))
     return q0, windows
 
 
 def step_figures(charges, compare, steps):
-    """Worst gain difference in % of 20 uA, worst step charge difference and worst Q0
-    difference in C, over the comparison voltages."""
-    gain = charge = in_phase = 0.0
+    """Worst gain difference in % of 20 uA, worst step charge difference in C, worst
+    difference of the short steps' gain in % of 20 uA and worst Q0 difference in C, over
+    the comparison voltages."""
+    gain = charge = short = in_phase = 0.0
     for voltage, run in compare.items():
         q0, windows = model_windows(charges, voltage, steps)
         gain = max(gain, fit.gain_difference_pct(fit.slope_rows(q0, REFERENCE, windows),
                                                  fit.slope_rows(run["q0"], REFERENCE, run["windows"])))
-        charge = max(charge, fit.step_charge_difference(fit.step_excess(q0, windows),
-                                                        fit.step_excess(run["q0"], run["windows"])))
+        model_excess = fit.step_excess(q0, windows)
+        transistor_excess = fit.step_excess(run["q0"], run["windows"])
+        charge = max(charge, fit.step_charge_difference(model_excess, transistor_excess))
+        short = max(short, fit.short_step_gain_pct(model_excess, transistor_excess, SHORT_STEP_S))
         in_phase = max(in_phase, abs(q0 - run["q0"]))
-    return gain, charge, in_phase
+    return gain, charge, short, in_phase
 
 
 def static_points():
@@ -400,7 +375,6 @@ def main():
 
     # transistor runs, independent of each other
     jobs = {"static": corner.static,
-            "held": corner.held,
             "blind_ref": lambda: corner.blind("ref"),
             "blind_fb": lambda: corner.blind("fb")}
     for voltage in fit_v:
@@ -427,20 +401,10 @@ def main():
         for voltage in WAKE_FIT_V:
             _, excess = fit.wake_excess(results[("wake", voltage)], WAKE_KEPT, WAKE_SETTLED)
             wake.append((voltage, excess))
-    def lagged(g, tau):
-        path = os.path.join(folder, "lag", f"tables_{tau * 1e9:.0f}ns_{g * 1e6:.0f}.txt")
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        fit.write_tables(path, width, blind, (g, tau), wide, in_phase, steps, step_rows, wake)
-        return model_held(os.path.dirname(path), path)
-
-    lag_g, lag_tau, lag_rms = fit.lag_fit(results["held"], lagged, LAG_TAUS, LAG_TRIAL)
     tables = os.path.join(folder, "tables.txt")
-    fit.write_tables(tables, width, blind, (lag_g, lag_tau), wide, in_phase, steps, step_rows, wake)
+    fit.write_tables(tables, width, blind, wide, in_phase, steps, step_rows, wake)
 
     print(f"reset_ns = {width * 1e9:.6g}")
-    print(f"lag_g_uav = {lag_g * 1e6:.6g}")
-    print(f"lag_tau_ns = {lag_tau * 1e9:.6g}")
-    print(f"lag_rms_fc = {lag_rms * 1e15:.6g}")
     print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
     print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
 
@@ -456,12 +420,13 @@ def main():
             currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
                                           NEAR_STEP_S, FAR_STEP_S)
             model_curve = fit.mismatch_curve(currents)
-            gain, step_charge, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
+            gain, step_charge, short_gain, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
             figures[simulator] = {
                 "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
                 "worst_pct": fit.worst(model_curve),
                 "gain_pct": gain,
                 "step_fc": step_charge * 1e15,
+                "short_gain_pct": short_gain,
                 "q0_fc": in_phase_charge * 1e15,
             }
             figures[simulator].update(model_loop(folder, simulator, tables))
@@ -471,13 +436,13 @@ def main():
             raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
 
         both = figures.values()
-        for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "q0_fc"):
+        for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "short_gain_pct", "q0_fc"):
             print(f"{name} = {max(each[name] for each in both):.6g}")
         print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
         print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
         print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
         print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
-        cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, GAP))
+        cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, gaps(fit_steps)))
         for simulator in simulators:
             print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
 

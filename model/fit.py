@@ -89,20 +89,20 @@ def reset_pulse(width_up, width_down):
 
 # phase steps
 
-def step_schedule(settle, reference, steps, gap):
+def step_schedule(settle, reference, steps, gaps):
     """FB delay of every cycle of a step run: settle and reference cycles in phase, then
-    each step followed by gap cycles in phase, which carry its tail."""
-    if settle < 0 or reference < 1 or gap < 0:
-        raise FitError("a step run needs a reference cycle and no negative counts")
+    each step followed by its count of in-phase cycles, which carry its tail."""
+    if settle < 0 or reference < 1 or len(gaps) != len(steps) or any(gap < 0 for gap in gaps):
+        raise FitError("a step run needs a reference cycle, a gap for each step and no negative counts")
     if any(step == 0 for step in steps):
         raise FitError("a phase step of zero is an in-phase cycle, not a step")
     delays = [0.0] * (settle + reference)
-    for step in steps:
+    for step, gap in zip(steps, gaps):
         delays += [step] + [0.0] * gap
     return delays
 
 
-def step_windows(cycles, settle, reference, steps, gap):
+def step_windows(cycles, settle, reference, steps, gaps):
     """In-phase charge per cycle and the window of each step, from the charge of every cycle.
 
     cycles is [(cycle number, charge)] of a run laid out by step_schedule. Returns Q0,
@@ -111,15 +111,16 @@ def step_windows(cycles, settle, reference, steps, gap):
     numbers = [round(index) for index, _ in cycles]
     if numbers != list(range(len(cycles))):
         raise FitError("cycle numbers are not 0, 1, 2, ...")
-    expected = len(step_schedule(settle, reference, steps, gap))
+    expected = len(step_schedule(settle, reference, steps, gaps))
     if len(cycles) != expected:
         raise FitError(f"{len(cycles)} cycles written, {expected} run")
     charges = [charge for _, charge in cycles]
     q0 = sum(charges[settle:settle + reference]) / reference
     windows = []
-    for index, step in enumerate(steps):
-        start = settle + reference + index * (1 + gap)
+    start = settle + reference
+    for step, gap in zip(steps, gaps):
         windows.append((step, sum(charges[start:start + 1 + gap]), 1 + gap))
+        start += 1 + gap
     return q0, windows
 
 
@@ -175,6 +176,24 @@ def step_charge_difference(model_excess, transistor_excess):
     return worst
 
 
+def short_step_gain_pct(model_excess, transistor_excess, shorter_than_s, nominal_ua=20.0):
+    """Worst difference of the gain dQ/D of each step shorter than shorter_than_s between
+    model and transistors, in % of nominal; the least-squares gain hardly weighs them."""
+    model = {round(step * 1e15): excess for step, excess in model_excess}
+    worst = None
+    for step, excess in transistor_excess:
+        if abs(step) >= shorter_than_s:
+            continue
+        key = round(step * 1e15)
+        if key not in model:
+            raise FitError(f"the model has no step of {step * 1e12:.1f} ps")
+        difference = 100 * abs(model[key] - excess) / abs(step) / (nominal_ua * 1e-6)
+        worst = difference if worst is None else max(worst, difference)
+    if worst is None:
+        raise FitError(f"no step shorter than {shorter_than_s * 1e12:.0f} ps to compare")
+    return worst
+
+
 # blind window after a reset
 
 def threshold(taken, low, high, iterations):
@@ -196,34 +215,6 @@ def threshold(taken, low, high, iterations):
         else:
             low = middle
     return high
-
-
-# lag of the replica node while OUT ramps
-
-def lag_fit(measured, model, taus, trial):
-    """Lag conductance G and time constant TAU that fit measured per-cycle charges best.
-
-    model(g, tau) returns the model's charge of the same cycles. For each tau the model's
-    charges are taken as linear in G between 0 and trial, G is fitted by least squares and
-    clamped at 0, and the tau with the least residual wins. Returns (G, TAU, rms in C).
-    """
-    if not taus or trial <= 0:
-        raise FitError("the lag fit needs time constants and a positive trial conductance")
-    best = None
-    for tau in taus:
-        base = model(0.0, tau)
-        probe = model(trial, tau)
-        if not (len(base) == len(probe) == len(measured)):
-            raise FitError(f"the lag fit has {len(measured)} measured cycles and {len(base)}, {len(probe)} modelled")
-        slopes = [(high - low) / trial for low, high in zip(base, probe)]
-        excess = [value - low for value, low in zip(measured, base)]
-        weight = sum(slope * slope for slope in slopes)
-        g = max(0.0, sum(slope * value for slope, value in zip(slopes, excess)) / weight) if weight > 0 else 0.0
-        residual = sum((value - g * slope) ** 2 for value, slope in zip(excess, slopes))
-        if best is None or residual < best[2]:
-            best = (g, tau, residual)
-    g, tau, residual = best
-    return g, tau, (residual / len(measured)) ** 0.5
 
 
 # wake after enable
@@ -262,11 +253,10 @@ def pull_difference_pct(model, transistors):
 
 # table file of the model
 
-def write_tables(path, width, blind, lag, static, in_phase, steps, step_rows, wake=()):
+def write_tables(path, width, blind, static, in_phase, steps, step_rows, wake=()):
     """Write the table file that model/needlepump.sv reads.
 
-    width is the reset pulse W and blind the pair (REF, FB) of blind windows, in s; lag
-    the pair (G in A/V, TAU in s) of the replica lag;
+    width is the reset pulse W and blind the pair (REF, FB) of blind windows, in s;
     static is [(v, Iup, Idn)], in_phase [(v, Q0)], steps the phase steps in s,
     step_rows [(v, [dQ of each step])] and wake [(v, [excess charge of each cycle])].
     """
@@ -279,8 +269,6 @@ def write_tables(path, width, blind, lag, static, in_phase, steps, step_rows, wa
         raise FitError("the reset pulse must be positive")
     if len(blind) != 2 or min(blind) < 0:
         raise FitError("the blind windows of REF and FB must be two numbers, not negative")
-    if len(lag) != 2 or lag[0] < 0 or lag[1] <= 0:
-        raise FitError("the lag must be a conductance, not negative, and a positive time constant")
     if list(steps) != sorted(steps) or min(steps) >= 0 or max(steps) <= 0 or 0 in steps:
         raise FitError("phase steps must ascend, with none zero and both signs")
     if any(len(row) != len(steps) for _, row in step_rows):
@@ -290,7 +278,7 @@ def write_tables(path, width, blind, lag, static, in_phase, steps, step_rows, wa
         if len({len(row) for _, row in wake}) != 1:
             raise FitError("the wake rows have different cycle counts")
 
-    lines = [f"{width:.9e}", f"{blind[0]:.9e} {blind[1]:.9e}", f"{lag[0]:.9e} {lag[1]:.9e}", str(len(static))]
+    lines = [f"{width:.9e}", f"{blind[0]:.9e} {blind[1]:.9e}", str(len(static))]
     lines += [f"{voltage:.6f} {up:.9e} {down:.9e}" for voltage, up, down in static]
     lines.append(str(len(in_phase)))
     lines += [f"{voltage:.6f} {charge:.9e}" for voltage, charge in in_phase]

@@ -141,26 +141,25 @@ STEP_ROWS = [(0.7, [-19e-15, 20e-15]), (2.3, [-18e-15, 19e-15])]
 
 def test_table_file_layout(tmp_path):
     path = tmp_path / "tables.txt"
-    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), (90e-6, 20e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS,
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS,
                      [(1.5, [3e-15, -1e-15, 0.0])])
     lines = path.read_text().split("\n")
     assert float(lines[0]) == pytest.approx(0.5e-9)
     assert [float(x) for x in lines[1].split()] == pytest.approx([0.8e-9, 0.9e-9])
-    assert [float(x) for x in lines[2].split()] == pytest.approx([90e-6, 20e-9])
-    assert lines[3] == "2"
-    assert [float(x) for x in lines[4].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
-    assert lines[6] == "2"
-    assert [float(x) for x in lines[8].split()] == pytest.approx([1.5, -2e-15])
-    assert lines[9] == "2 2"
-    assert [float(x) for x in lines[10].split()] == pytest.approx([-1e-9, 1e-9])
-    assert [float(x) for x in lines[12].split()] == pytest.approx([2.3, -18e-15, 19e-15])
-    assert lines[13] == "1 3"
-    assert [float(x) for x in lines[14].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
+    assert lines[2] == "2"
+    assert [float(x) for x in lines[3].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
+    assert lines[5] == "2"
+    assert [float(x) for x in lines[7].split()] == pytest.approx([1.5, -2e-15])
+    assert lines[8] == "2 2"
+    assert [float(x) for x in lines[9].split()] == pytest.approx([-1e-9, 1e-9])
+    assert [float(x) for x in lines[11].split()] == pytest.approx([2.3, -18e-15, 19e-15])
+    assert lines[12] == "1 3"
+    assert [float(x) for x in lines[13].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
 
 
 def test_table_file_without_wake(tmp_path):
     path = tmp_path / "tables.txt"
-    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), (0.0, 20e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS)
+    fit.write_tables(str(path), 0.5e-9, (0.8e-9, 0.9e-9), STATIC, IN_PHASE, STEPS, STEP_ROWS)
     assert path.read_text().split("\n")[-2] == "0 0"
 
 
@@ -168,8 +167,6 @@ def test_table_file_without_wake(tmp_path):
     {"static": [(0.9, 20e-6, 19e-6), (0.7, 21e-6, 19.5e-6)]},
     {"blind": (0.8e-9, -0.1e-9)},
     {"blind": (0.8e-9,)},
-    {"lag": (-1e-6, 20e-9)},
-    {"lag": (90e-6, 0.0)},
     {"steps": [1e-9, -1e-9]},
     {"steps": [0.5e-9, 1e-9]},
     {"step_rows": [(0.7, [-19e-15]), (2.3, [-18e-15, 19e-15])]},
@@ -177,38 +174,40 @@ def test_table_file_without_wake(tmp_path):
     {"wake": [(0.7, [1e-15, 2e-15]), (1.5, [1e-15])]},
 ])
 def test_table_file_refuses_bad_tables(tmp_path, change):
-    values = {"static": STATIC, "blind": (0.8e-9, 0.9e-9), "lag": (90e-6, 20e-9), "steps": STEPS,
-              "step_rows": STEP_ROWS, "wake": ()}
+    values = {"static": STATIC, "blind": (0.8e-9, 0.9e-9), "steps": STEPS, "step_rows": STEP_ROWS, "wake": ()}
     values.update(change)
     with pytest.raises(fit.FitError):
-        fit.write_tables(str(tmp_path / "t"), 0.5e-9, values["blind"], values["lag"], values["static"], IN_PHASE,
+        fit.write_tables(str(tmp_path / "t"), 0.5e-9, values["blind"], values["static"], IN_PHASE,
                          values["steps"], values["step_rows"], values["wake"])
 
 
 # step runs
 
 def test_step_schedule_layout():
-    assert fit.step_schedule(1, 2, [-1e-9, 5e-11], 2) == [0, 0, 0, -1e-9, 0, 0, 5e-11, 0, 0]
+    assert fit.step_schedule(1, 2, [-1e-9, 5e-11], [2, 1]) == [0, 0, 0, -1e-9, 0, 0, 5e-11, 0]
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, 2, [0.0], 2)
+        fit.step_schedule(1, 2, [0.0], [2])
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, 0, [1e-9], 2)
+        fit.step_schedule(1, 0, [1e-9], [2])
+    with pytest.raises(fit.FitError):
+        fit.step_schedule(1, 1, [1e-9, 5e-11], [2])
 
 
 def test_step_windows_and_excess():
     # q0 of -0.2 fc; a -1 ns step of -19.5 fc with a tail of -0.3 fc, a +50 ps step of +1 fc
-    charges = [-0.5, -0.2, -0.2, -19.7, -0.5, -0.2, 0.8, -0.2, -0.2]
+    charges = [-0.5, -0.2, -0.2, -19.7, -0.5, -0.2, 0.8, -0.2]
     cycles = [(index, charge * 1e-15) for index, charge in enumerate(charges)]
-    q0, windows = fit.step_windows(cycles, 1, 2, [-1e-9, 5e-11], 2)
+    q0, windows = fit.step_windows(cycles, 1, 2, [-1e-9, 5e-11], [2, 1])
     assert q0 == pytest.approx(-0.2e-15)
     assert windows[0] == (-1e-9, pytest.approx(-20.4e-15), 3)
+    assert windows[1] == (5e-11, pytest.approx(0.6e-15), 2)
     excess = fit.step_excess(q0, windows)
     assert excess[0] == (-1e-9, pytest.approx(-19.8e-15))
     assert excess[1] == (5e-11, pytest.approx(1.0e-15))
     with pytest.raises(fit.FitError):
-        fit.step_windows(cycles[:-1], 1, 2, [-1e-9, 5e-11], 2)
+        fit.step_windows(cycles[:-1], 1, 2, [-1e-9, 5e-11], [2, 1])
     with pytest.raises(fit.FitError):
-        fit.step_windows([(index + 1, charge) for index, charge in cycles], 1, 2, [-1e-9, 5e-11], 2)
+        fit.step_windows([(index + 1, charge) for index, charge in cycles], 1, 2, [-1e-9, 5e-11], [2, 1])
 
 
 def test_step_table_needs_the_same_steps():
@@ -266,6 +265,22 @@ def test_step_charge_difference_needs_the_same_steps():
         fit.step_charge_difference([(-1e-9, 0.0)], [(-1e-9, 0.0), (5e-11, 0.0)])
 
 
+@pytest.mark.parametrize("first, second", [(0.01e-15, -0.002e-15), (-0.002e-15, 0.01e-15)])
+def test_short_step_gain_in_either_order(first, second):
+    transistors = [(-1e-9, -20e-15), (-5e-11, -1e-15), (5e-11, 1e-15), (1e-9, 20e-15)]
+    model = [(-1e-9, -20.5e-15), (-5e-11, -1e-15 + first), (5e-11, 1e-15 + second), (1e-9, 20e-15)]
+    # 0.01 fc in 50 ps is 0.2 ua, 1 % of 20 ua; the 1 ns step's 0.5 fc does not count
+    assert fit.short_step_gain_pct(model, transistors, 1e-10) == pytest.approx(1.0)
+    assert fit.short_step_gain_pct(transistors, model, 1e-10) == pytest.approx(1.0)
+
+
+def test_short_step_gain_needs_short_steps():
+    with pytest.raises(fit.FitError):
+        fit.short_step_gain_pct([(1e-9, 0.0)], [(1e-9, 0.0)], 1e-10)
+    with pytest.raises(fit.FitError):
+        fit.short_step_gain_pct([(1e-9, 0.0)], [(5e-11, 0.0)], 1e-10)
+
+
 # blind window
 
 def test_threshold_finds_the_edge_that_is_taken():
@@ -284,37 +299,6 @@ def test_threshold_finds_the_edge_that_is_taken():
         fit.threshold(lambda gap: False, 0.05e-9, 3e-9, 8)
     with pytest.raises(fit.FitError):
         fit.threshold(taken, 3e-9, 0.05e-9, 8)
-
-
-# lag of the replica node
-
-def lag_model(g, tau, cycles=8):
-    """Charges of a made-up model whose lag adds g times a shape that depends on tau."""
-    shape = [min(1.0, (k + 1) * 10e-9 / tau) * 1e-12 for k in range(cycles)]
-    return [100e-15 + g * value for value in shape]
-
-
-def test_lag_fit_finds_the_conductance_and_time_constant():
-    measured = lag_model(90e-6, 20e-9)
-    g, tau, rms = fit.lag_fit(measured, lag_model, [10e-9, 20e-9, 40e-9], 100e-6)
-    assert g == pytest.approx(90e-6, rel=1e-6)
-    assert tau == 20e-9
-    assert rms == pytest.approx(0.0, abs=1e-21)
-    # the same in the other order of the time constants
-    assert fit.lag_fit(measured, lag_model, [40e-9, 20e-9, 10e-9], 100e-6)[:2] == (pytest.approx(90e-6), 20e-9)
-
-
-def test_lag_fit_clamps_a_negative_conductance():
-    measured = lag_model(-50e-6, 20e-9)
-    g, _, _ = fit.lag_fit(measured, lag_model, [20e-9], 100e-6)
-    assert g == 0.0
-
-
-def test_lag_fit_needs_matching_cycles():
-    with pytest.raises(fit.FitError):
-        fit.lag_fit(lag_model(90e-6, 20e-9)[:-1], lag_model, [20e-9], 100e-6)
-    with pytest.raises(fit.FitError):
-        fit.lag_fit(lag_model(90e-6, 20e-9), lag_model, [], 100e-6)
 
 
 # wake and pull
