@@ -25,24 +25,30 @@ unit:
 
 # signoff exits non-zero on FAIL or ERROR; OPEN means every miss is in signoff/pending
 # the drawn blocks run beside the whole circuit, whose benches keep every core busy;
-# the logs are printed when all three are done, the whole circuit's last
+# the logs are printed when all three are done, the whole circuit's last. With UNIT set
+# the unit tests run beside them too, and their log comes first
 RUNS := $(BLOCKS) $(CONFIG)
 signoff: layout
 	@echo "open items in signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	@mkdir -p build && rm -f build/*.signoff.log build/*.signoff.rc
-	@for config in $(RUNS); do \
+	@mkdir -p build && rm -f build/*.signoff.log build/*.signoff.rc build/unit.log build/unit.rc
+	@if [ -n "$(UNIT)" ]; then ($(PYTHON) -m pytest -q tests >build/unit.log 2>&1; echo $$? >build/unit.rc) & fi; \
+	for config in $(RUNS); do \
 		name=$$(basename $$config .toml); \
 		(signoff run $$config >build/$$name.signoff.log 2>&1; echo $$? >build/$$name.signoff.rc) & \
 	done; \
 	wait; status=0; \
+	if [ -n "$(UNIT)" ]; then \
+		cat build/unit.log; [ "$$(cat build/unit.rc 2>/dev/null)" = 0 ] || status=1; \
+	fi; \
 	for config in $(RUNS); do \
 		name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 		[ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
-test: unit signoff
+test:
+	$(MAKE) --no-print-directory signoff UNIT=1
 
 # every layout script, rebuilt each time; magic exits 0 after a tcl error, so its log is searched
 layout: $(LAYOUTS)

@@ -50,9 +50,9 @@ KINDS = {
         "intro": (
             "The model bench is run outside CI with its whole step table, fitted every 0.2 V from "
             "0.7 V to 2.3 V with steps of 20 ps to 1 ns of both signs, and compared with transistor "
-            "steps of 30 ps to 750 ps, between the table's, at 1.0 V, 1.4 V, 1.8 V and 2.2 V. The "
-            "same runs compare the model's pull at 10 % frequency error and its wake after EN at "
-            "1.1 V and 1.9 V with the transistors at every corner."
+            "steps of 30 ps to 750 ps, between the table's, at 0.8 V, 1.2 V, 1.6 V and 2.2 V. The "
+            "same runs compare the model's pull at 10 % frequency error, and its wake after EN at "
+            "1.1 V and 1.9 V, with the transistors at every corner."
         ),
     },
 }

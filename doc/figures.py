@@ -18,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
+import bench as model_bench  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 
@@ -141,7 +142,7 @@ def curves(run, name):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
 
-    # mismatch against out, the transistors' fine sweep and the model's phase steps
+    # mismatch against out, the transistors' fine sweep and the model's steps beyond its table
     figure, axes = plot.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         folder = run_folder(run, "model", corner)
@@ -151,7 +152,8 @@ def curves(run, name):
 
         transistor = fit.mismatch_curve(fit.static_currents(sweep("static_up_fine.dat"), sweep("static_dn_fine.dat")))
         charges = [(v, d * 1e-9, q) for v, d, q in fit.read_rows(os.path.join(folder, "charges_icarus.dat"), 3)]
-        model = fit.mismatch_curve(fit.model_currents(charges, 1e-9))
+        beyond = [row for row in charges if abs(row[1]) >= model_bench.NEAR_STEP_S - 1e-15]
+        model = fit.mismatch_curve(fit.model_currents(beyond, model_bench.NEAR_STEP_S, model_bench.FAR_STEP_S))
         axes.plot([v for v, _ in transistor], [m for _, m in transistor], color=COLOURS[corner],
                   label=f"{corner}, extracted")
         axes.plot([v for v, _ in model], [m for _, m in model], "o", markersize=3, color=COLOURS[corner],

@@ -2,10 +2,10 @@
 """Command bench of the needlepump model: block runs at the corner, the fit, the model in
 Icarus and in Verilator, and its comparison with transistor runs that the fit did not use.
 
-With no argument it prints the static figures (agreement_pp, worst_pct), the step
-comparison (gain_pct, step_fc) and the loop figures (spo_ps, lock_us). --pull prints
-the pull comparison (pull_pct), and --full runs the whole step table with a wider
-comparison, the pull and the wake after EN."""
+It prints the static figures (agreement_pp, worst_pct), the step comparison (gain_pct,
+step_fc), the loop figures (spo_ps, lock_us) and, at the typical corner, the pull
+comparison (pull_pct). --full fits the whole step table, compares it more widely, runs
+the pull at every corner and fits and compares the wake after EN."""
 
 import argparse
 import concurrent.futures
@@ -42,16 +42,15 @@ SHORT_STEP_S = 100e-12
 def gaps(steps):
     return [SHORT_GAP if abs(step) < SHORT_STEP_S else LONG_GAP for step in steps]
 
-# the step charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
-# over from one input pair to the other, so the fit is denser there. CI compares at the
-# middle of that stretch and of the widest interval; make model-record fits and compares
-# the whole table
-FIT_V = [0.7, 1.1, 1.3, 1.5, 1.7, 1.9, 2.3]
-COMPARE_V = [1.6, 2.1]
+# the charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
+# over from one input pair to the other, and bends near both ends of the range at slow
+# and fast, so the table has a row every 0.2 V. CI compares a short table at three
+# midpoints; make model-record fits and compares the whole one
+FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
+COMPARE_V = [0.8, 1.6, 2.2]
 FIT_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
 COMPARE_STEPS = FIT_STEPS
-FULL_FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
-FULL_COMPARE_V = [1.0, 1.4, 1.8, 2.2]
+FULL_COMPARE_V = [0.8, 1.2, 1.6, 2.2]
 FULL_FIT_STEPS = [sign * step * 1e-12 for sign in (-1, 1) for step in (20, 50, 100, 250, 500, 1000)]
 FULL_COMPARE_STEPS = [sign * step * 1e-12 for sign in (-1, 1) for step in (30, 75, 175, 375, 750)]
 WAKE_FIT_V = [0.7, 1.5, 2.3]
@@ -74,6 +73,10 @@ BLIND_STEPS = 6
 WAKE_CYCLES = 40
 WAKE_KEPT = 30
 WAKE_SETTLED = 8
+
+# the pull comparison runs bench/top.spice, 2.7 us of the whole circuit, so CI holds it
+# at typical alone
+PULL_CORNERS = ["typical"]
 
 LOOP_CYCLES = 2000
 PARALLEL = 8
@@ -362,27 +365,26 @@ def compare_points(compare, steps):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--pull", action="store_true", help="the pull comparison alone")
     parser.add_argument("--full", action="store_true", help="the whole step table, the pull and the wake")
     options = parser.parse_args()
 
     folder = environment("SIGNOFF_DIR")
     corner = Corner(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    fit_v = FULL_FIT_V if options.full else FIT_V
+    fit_v = FIT_V
     fit_steps = sorted(FULL_FIT_STEPS if options.full else FIT_STEPS)
     compare_steps = sorted(FULL_COMPARE_STEPS if options.full else COMPARE_STEPS)
-    compare_v = [] if options.pull else FULL_COMPARE_V if options.full else COMPARE_V
+    compare_v = FULL_COMPARE_V if options.full else COMPARE_V
+    pull = options.full or environment("SIGNOFF_CORNER") in PULL_CORNERS
 
-    # transistor runs, independent of each other
-    jobs = {"static": corner.static,
-            "blind_ref": lambda: corner.blind("ref"),
-            "blind_fb": lambda: corner.blind("fb")}
+    # transistor runs, independent of each other, the longest first
+    jobs = {"pull": corner.pull} if pull else {}
+    jobs["static"] = corner.static
+    jobs["blind_ref"] = lambda: corner.blind("ref")
+    jobs["blind_fb"] = lambda: corner.blind("fb")
     for voltage in fit_v:
         jobs[("fit", voltage)] = lambda voltage=voltage: corner.steps(voltage, fit_steps)
     for voltage in compare_v:
         jobs[("compare", voltage)] = lambda voltage=voltage: corner.steps(voltage, compare_steps)
-    if options.pull or options.full:
-        jobs["pull"] = corner.pull
     wake_v = WAKE_FIT_V + WAKE_COMPARE_V if options.full else []
     for voltage in wake_v:
         jobs[("wake", voltage)] = lambda voltage=voltage: corner.wake(voltage)
@@ -409,44 +411,43 @@ def main():
     print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
 
     simulators = ("icarus", "verilator")
-    if not options.pull:
-        compare = {voltage: results[("compare", voltage)] for voltage in compare_v}
-        points = static_points() + compare_points(compare_v, compare_steps)
-        transistor_curve = fit.mismatch_curve(fine)
-        figures = {}
-        charges = {}
-        for simulator in simulators:
-            charges[simulator] = model_charges(folder, simulator, tables, points)
-            currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
-                                          NEAR_STEP_S, FAR_STEP_S)
-            model_curve = fit.mismatch_curve(currents)
-            gain, step_charge, short_gain, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
-            figures[simulator] = {
-                "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
-                "worst_pct": fit.worst(model_curve),
-                "gain_pct": gain,
-                "step_fc": step_charge * 1e15,
-                "short_gain_pct": short_gain,
-                "q0_fc": in_phase_charge * 1e15,
-            }
-            figures[simulator].update(model_loop(folder, simulator, tables))
-        simulator_charge = fit.simulators_differ(charges["icarus"], charges["verilator"], SIMULATOR_CHARGE_C)
-        simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
-        if simulator_spo > SIMULATOR_SPO_PS:
-            raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
+    compare = {voltage: results[("compare", voltage)] for voltage in compare_v}
+    points = static_points() + compare_points(compare_v, compare_steps)
+    transistor_curve = fit.mismatch_curve(fine)
+    figures = {}
+    charges = {}
+    for simulator in simulators:
+        charges[simulator] = model_charges(folder, simulator, tables, points)
+        currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
+                                      NEAR_STEP_S, FAR_STEP_S)
+        model_curve = fit.mismatch_curve(currents)
+        gain, step_charge, short_gain, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
+        figures[simulator] = {
+            "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
+            "worst_pct": fit.worst(model_curve),
+            "gain_pct": gain,
+            "step_fc": step_charge * 1e15,
+            "short_gain_pct": short_gain,
+            "q0_fc": in_phase_charge * 1e15,
+        }
+        figures[simulator].update(model_loop(folder, simulator, tables))
+    simulator_charge = fit.simulators_differ(charges["icarus"], charges["verilator"], SIMULATOR_CHARGE_C)
+    simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
+    if simulator_spo > SIMULATOR_SPO_PS:
+        raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
 
-        both = figures.values()
-        for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "short_gain_pct", "q0_fc"):
-            print(f"{name} = {max(each[name] for each in both):.6g}")
-        print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
-        print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
-        print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
-        print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
-        cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, gaps(fit_steps)))
-        for simulator in simulators:
-            print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
+    both = figures.values()
+    for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "short_gain_pct", "q0_fc"):
+        print(f"{name} = {max(each[name] for each in both):.6g}")
+    print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
+    print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
+    print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
+    print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
+    cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, gaps(fit_steps)))
+    for simulator in simulators:
+        print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
 
-    if options.pull or options.full:
+    if pull:
         transistors = results["pull"]
         pulls = {simulator: model_pull(folder, simulator, tables) for simulator in simulators}
         worst = max(fit.pull_difference_pct(pulls[simulator], transistors) for simulator in simulators)

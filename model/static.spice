@@ -22,6 +22,10 @@ xcore up upb dn dnb out dummy gp n1 ibias en bias1 bias2 vdd 0 core
 xop1 n1 out gp bias1 vdd 0 op1
 xop2 out dummy dummy bias2 vdd 0 op2
 
+* at the default tolerance the transient below 0.5 v stopped at 0.27 v on a circuit whose
+* replica source was 0.5 um short
+.option reltol=1e-4
+
 .control
 set num_threads=1
 let vsupply = @vdd[dc]
