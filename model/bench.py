@@ -43,10 +43,11 @@ def gaps(steps):
     return [SHORT_GAP if abs(step) < SHORT_STEP_S else LONG_GAP for step in steps]
 
 # the charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
-# over from one input pair to the other, and bends near both ends of the range at slow
-# and fast, so the table has a row every 0.2 V. CI compares a short table at three
-# midpoints; make model-record fits and compares the whole one
-FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
+# over from one input pair to the other, and bends near both ends of the range, so the
+# table has a row every 0.2 V. At fast the main cascode leaves saturation just above
+# 0.7 V, and a 1 ns step's charge changes by 0.25 fC by 0.8 V, hence the row at 0.75 V.
+# CI compares a short table at three midpoints; make model-record the whole one
+FIT_V = [0.7, 0.75] + [round(0.9 + 0.2 * step, 6) for step in range(8)]
 COMPARE_V = [0.8, 1.6, 2.2]
 FIT_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
 COMPARE_STEPS = FIT_STEPS
