@@ -107,8 +107,12 @@ EN rises, the switches close while GP is still at VDD, so N1 is kicked by up
 to about 0.9 V (scratch runs of the schematic), and op1 settles the replica loop within the settling time
 given below. The park is open by then, so the kick does not reach OUT.
 
-EN must have edges of 20 ns or less. A slower edge lets the park and the
-compensation and replica switches conduct together, and no run covers it.
+EN must have edges of 20 ns or less. The row enable holds both a sharp edge
+through the bench driver and 20 ns edges straight at the pin. The slow edge
+moves OUT further while disabled (-16.5 mV against -12.9 mV at fast and
+0.7 V, see Further figures), and leaves the change across the toggle within
+the row. A slower edge lets the park and the compensation and replica
+switches conduct together, and no run covers it.
 
 Start-up clamp
 ~~~~~~~~~~~~~~
@@ -298,8 +302,10 @@ Further figures
 
 These figures are held to no row. Those of the dummy, slew, leak and acquire
 benches come from the runs of ``make datasheet`` (doc/datasheet_record.rst,
-commit 76be202), and the enable figures from the enable bench of the CI run
-named above. All are of the
+commit 76be202), and the enable figures with EN through the bench driver from
+the enable bench of the CI run named above. Those with 20 ns EN edges at the
+pin are from ``signoff sim signoff/needlepump.toml enable --corner CORNER``
+at commit 1f593e9, one corner at a time. All are of the
 extracted core and op1, at the typical, slow and fast corners, and at 0.7 V,
 1.5 V and 2.3 V where the bench runs at several output voltages. Their
 definitions are in design_notes.rst.
@@ -385,17 +391,27 @@ definitions are in design_notes.rst.
      - 0.40
      - 0.30
      - us
-   * - Peak excursion of OUT while disabled, worst over 0.7 V to 2.3 V
-       (``enable.peak_mv``)
+   * - Peak excursion of OUT while disabled, EN through the bench driver,
+       worst over 0.7 V to 2.3 V (``enable.peak_mv``, en_pin=0)
      - -10.8
      - -9.1
      - -12.9
      - mV
+   * - The same with 20 ns EN edges at the pin (en_pin=1)
+     - -14.2
+     - -11.5
+     - -16.5
+     - mV
    * - Change of OUT across an EN toggle, 0.7 V to 2.3 V (``enable.step_mv``,
-       the project's row enable)
+       the project's row enable), EN through the bench driver
      - -0.74 to -0.20
      - -0.57 to 0.13
      - -0.94 to -0.46
+     - mV
+   * - The same with 20 ns EN edges at the pin (en_pin=1)
+     - -0.69 to 0.40
+     - -0.58 to 0.79
+     - -0.79 to -0.02
      - mV
 
 While UP or DN is held for whole reference periods, as in acquisition, op2

@@ -50,7 +50,7 @@ Figures from the CI run of commit d3fc97b (`.ci/run` in a clean clone, 2026-12-2
 | model_mismatch (project's own): the model's worst mismatch, 0.7 V to 2.3 V | at most 2 % | 0.000071 % | fast | 0.000057 to 0.000071 | met, model |
 | model_mismatch_typical (project's own): the same at typical alone | at most 2 % | 0.000059 % | typical | 0.000059 | met, model |
 
-The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical exists so that the planted fault of the model's path reruns one model bench rather than three. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, and the figures that no row holds.
+Since that run the row enable also runs with 20 ns EN edges straight at the pin (en_pin=1). At commit 1f593e9 (`signoff sim signoff/needlepump.toml enable` at each corner, extracted) those cases read -0.79 mV to 0.79 mV, and the row's worst was -0.97 mV (fast, 0.7 V, through the driver), met. The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical exists so that the planted fault of the model's path reruns one model bench rather than three. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, and the figures that no row holds.
 
 ### Drawn blocks
 
