@@ -438,14 +438,15 @@ Corners outside CI
 
 CI runs the three corners of the table above. Two more sets of runs are made
 outside CI by make targets, on the extracted core and op1 and without
-mismatch samples, and are written up by bench/record.py.
+mismatch samples, and are written up by bench/record.py, which quotes
+signoff's own table and values of each run.
 
 ``make pvt`` runs the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss,
 2.97 V, 100 C (slow_hot, where the sink has the least headroom at 0.7 V and the
-PFD is slowest) and at ff, 3.63 V, -20 C (fast_cold). signoff's table calls every row met there
-(doc/pvt_record.rst, runs of commit e4ca8e4). The tightest figures are a
-gain of 19.15 uA at fast_cold and 2.3 V, and a phase margin of op2 of 63.1
-degrees at fast_cold and 2.3 V.
+PFD is slowest) and at ff, 3.63 V, -20 C (fast_cold). signoff's table calls
+every row met there (doc/pvt_record.rst, runs of commit e4ca8e4). The
+tightest figures are a gain of 19.15 uA at fast_cold and 2.3 V, and a phase
+margin of op2 of 63.1 degrees at fast_cold and 2.3 V.
 
 ``make crossed`` runs each block's shortest bench (op1_gain, core_replica,
 mismatch, stability, startup, and charge at 1.5 V) at the crossings of the
