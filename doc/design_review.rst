@@ -9,6 +9,7 @@ changes to the plan, since folded into the datasheet's description of the
 design) went through a fresh review of the same kind, whose findings are C1 onward.
 The first transistor cut was then read as a whole (F1 to F6), and each repair
 that changed the circuit went to a fresh reviewer again (E1 to E5, G1 to G4).
+The drawn and modelled design was read last (M1 to M8).
 
 In the tables of the plan and of the changed plan, figures at typical are from
 the CI run of the first cut (commit 666724d, schematic). Later figures name
@@ -403,3 +404,60 @@ OUT by 0.35 mV or less at every corner, glitches of 0.6 ns to 2.4 ns by
        the slow corner with both switches (extracted).
      - rows pm_op1 at the slow corner
 
+Findings on the drawn and modelled design
+-----------------------------------------
+
+A reviewer read the layout scripts, the model, its fit and the datasheet, and
+ran single benches and decks of its own beside them. No row of the
+specification failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, figure at typical
+   * - M4
+     - The enable bench drove EN through the inverter driver, which squares
+       a slow edge. With 20 ns edges at the pin the change across the toggle
+       held (-0.71 mV, fast, 0.7 V), but the peak excursion of OUT reached
+       -16.2 mV against the datasheet's worst of -12.9 mV.
+     - minor
+     - The row enable runs every output voltage twice, with EN through the
+       driver (en_pin=0) and with 20 ns edges (10 % to 90 %) straight at
+       the pin through 50 Ohm (en_pin=1). The peak is read until EN crosses
+       half the supply again, and the datasheet quotes it for both cases.
+     - project row enable (en_pin=0 and 1); with 20 ns edges at the pin
+       at commit 1f593e9 (``signoff sim``, extracted): peak -14.2 mV,
+       change -0.69 mV to 0.40 mV (-16.5 mV and -0.79 mV to -0.02 mV at
+       fast)
+   * - M6
+     - op1's input-pair, folding and cascode rows started and ended on live
+       fingers against the guard ring, while core has dummies in every
+       matched row.
+     - minor
+     - One dummy finger at each end of those rows, every terminal on the
+       row's well (tailp for the PMOS input pair), and the same devices in
+       netlist/op1.spice. op1 grew from 4055 um2 to 4475 um2 and its wiring
+       from 291.5 fF to 319.1 fF.
+     - ``signoff run signoff/op1.toml`` at d21851e: drc, lvs, pex, gain
+       76.9 dB (fast) and its planted fault, SIGNOFF PASS. With the new
+       extraction at typical (``signoff sim``, extracted): mismatch
+       0.00011 %, mismatch_mc -2.76 % to 2.75 %, pm_op1 83.0 degrees and
+       pm_op2 66.7 degrees (worst), charge -0.21 fC at 1.5 V
+   * - M7
+     - bench/record.py judged rows itself (judge, margin, worst) and
+       audited signoff's verdicts against its own (compare_verdicts,
+       check_exit), with tests of that judging.
+     - serious
+     - The records quote the spec/table.md, spec/values.csv and printed
+       figures of each run, with its command, start and end, exit status,
+       revision and the extracted blocks. A run that failed or left no
+       table is listed as failed with the last lines of its log. The
+       judging, the audit and their tests were removed.
+     - tests/test_record.py; ``make pvt`` (runs of e4ca8e4) and
+       ``make crossed`` (runs of 8c4cefe), doc/pvt_record.rst and
+       doc/crossed_record.rst
