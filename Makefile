@@ -62,14 +62,15 @@ doc/%_layout.png: build/layout/%.mag layout/render.py
 # runs recorded outside CI, from bench/records.toml, written up by bench/record.py
 .PHONY: pvt crossed
 RECORDS := bench/records.toml
+RECORD_JOBS ?= 2
 PVT_CORNERS := slow_hot fast_cold
 PVT_BENCHES := slope charge mismatch stability
 CROSSED_CORNERS := fast_hot_low slow_cold_high slow_bcs fast_wcs slow_hot fast_cold
 CROSSED_BENCHES := op1_gain core_replica mismatch stability startup charge
 CROSSED_AT := charge:vout=1.5
 
-# each bench and corner runs alone on two cores, whatever -j says, and the lock keeps
-# pvt and crossed from running side by side. signoff empties a run folder before it
+# each bench and corner runs alone on RECORD_JOBS cores, whatever -j says, and the lock
+# keeps pvt and crossed from running side by side. signoff empties a run folder before it
 # starts, so its command, output and exit status are kept beside the folder
 define record_runs
 @for mag in $(LAYOUTS); do [ -f $$mag ] || { echo "$$mag is missing; make layout builds it"; exit 1; }; done
@@ -79,7 +80,7 @@ rm -rf $(1) && mkdir -p $(1)
 	for bench in $(3); do \
 		run=$(1)/$$bench-$$corner; \
 		at=; for pair in $(4); do [ "$${pair%%:*}" != $$bench ] || at="--at $${pair#*:}"; done; \
-		command="signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j 2 --samples 0 $$at"; \
+		command="signoff sim $(RECORDS) $$bench --corner $$corner --out $$run -j $(RECORD_JOBS) --samples 0 $$at"; \
 		echo "$${command% }" >$$run.command; \
 		started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
 		echo "$$started $$run $$at"; \
