@@ -452,16 +452,14 @@ margin of op2 of 63.1 degrees at fast_cold and 2.3 V.
 mismatch, stability, startup, and charge at 1.5 V) at the crossings of the
 supply, temperature and passive ranges: ff at 2.97 V and 100 C, ss at 3.63 V
 and -20 C, ss with bcs passives, ff with wcs passives, and the two corners of
-``make pvt``. No block stopped working and no row was missed
-(doc/crossed_record.rst). The tightest figures are at ff, 2.97 V, 100 C: a
-phase margin of op2 of 60.2 degrees at 0.7 V with UP held, and of the replica
-loop of 65.6 degrees at 1.5 V. Start-up takes at most 1.68 us (ss, 3.63 V,
--20 C), and op1's gain is at least 76.9 dB.
+``make pvt``. Every run completed, and signoff's table calls every row met
+(doc/crossed_record.rst, runs of commit 8c4cefe). The tightest figures are at
+ff, 2.97 V, 100 C: a phase margin of op2 of 60.2 degrees at 0.7 V with UP
+held, and of the replica loop of 65.3 degrees at 1.5 V. Start-up takes at
+most 1.68 us (ss, 3.63 V, -20 C), and op1's gain is at least 76.9 dB (ff with
+wcs passives).
 
-Both records were made from commit 4f05bc5 with uncommitted changes: the model
-bench and its rows in the sign-off configuration, new measurement functions,
-and Rz of op1's gain bench load lengthened to the 51.4 um of core. No circuit
-was changed.
+Both sets of runs were made with op1's dummy fingers in place.
 
 Layout
 ------
