@@ -39,6 +39,7 @@ xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
 .tran 1n {trise+trest}
+* en_pin is passed on here as well, because signoff looks for {en_pin} and .if takes no braces
 .csparam per={per} t0={t0} tfall={tfall} trise={trise} trest={trest} en_pin={en_pin}
 
 .control
