@@ -207,9 +207,9 @@ Slow EN edge hidden by the bench driver
    the row enable runs every output voltage also with 20 ns ramps (10 % to
    90 %) straight at the pin through 50 Ohm, and the peak is read until EN
    crosses half the supply again, which such an edge puts 12.5 ns after the
-   ramp starts. The second case doubles the enable bench to 18 runs of about
-   two minutes each, about 1,070 CPU s more for a CI run (2,134 s of user
-   time for all 18 runs, one corner at a time at -j 1, against 9 runs before).
+   ramp starts. The second case doubles the enable bench from 9 runs to 18
+   of about two minutes each. All 18 took 2,134 s of user time (one corner
+   at a time at -j 1), so a CI run takes about 1,070 CPU s more.
 
 Topology parameter refused by signoff
    The enable deck picks its EN source with ``.if (en_pin == 1)``, and
