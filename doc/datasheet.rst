@@ -302,7 +302,7 @@ Further figures
 
 These figures are held to no row. Those of the dummy, slew, leak and acquire
 benches come from the runs of ``make datasheet`` (doc/datasheet_record.rst,
-commit 76be202), and the enable figures with EN through the bench driver from
+commit 2aee0e8), and the enable figures with EN through the bench driver from
 the enable bench of the CI run named above. Those with 20 ns EN edges at the
 pin are from ``signoff sim signoff/needlepump.toml enable --corner CORNER``
 at commit 1f593e9, one corner at a time. All are of the
@@ -366,19 +366,19 @@ definitions are in design_notes.rst.
      - nA
    * - Largest extra charge of the first ten in-phase cycles after UP was
        held for 20 cycles, 0.7 V to 2.3 V (``acquire.first_fc``)
-     - 23.1 to 29.8
+     - 23.2 to 29.8
      - 24.5 to 32.7
-     - 23.5 to 29.8
+     - 23.5 to 29.9
      - fC
    * - Time until DUMMY is back within 1 mV of OUT (``acquire.recover_ns``)
-     - 145 to 165
+     - 146 to 165
      - 205 to 306
-     - 148 to 185
+     - 149 to 185
      - ns
    * - The same after DN was held (``acquire.first_dn_fc``)
-     - -30.8 to -23.3
-     - -30.5 to -25.4
-     - -31.9 to -24.6
+     - -30.9 to -23.3
+     - -30.6 to -25.5
+     - -32.0 to -24.7
      - fC
    * - Recovery after DN was held (``acquire.recover_dn_ns``)
      - 165 to 206
