@@ -458,6 +458,7 @@ specification failed.
        revision and the extracted blocks. A run that failed or left no
        table is listed as failed with the last lines of its log. The
        judging, the audit and their tests were removed.
-     - tests/test_record.py; ``make pvt`` (runs of e4ca8e4) and
-       ``make crossed`` (runs of 8c4cefe), doc/pvt_record.rst and
-       doc/crossed_record.rst
+     - tests/test_record.py; ``make pvt`` (runs of e4ca8e4),
+       ``make crossed`` (8c4cefe) and ``make datasheet`` (2aee0e8),
+       doc/pvt_record.rst, doc/crossed_record.rst and
+       doc/datasheet_record.rst
