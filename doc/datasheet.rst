@@ -107,8 +107,12 @@ EN rises, the switches close while GP is still at VDD, so N1 is kicked by up
 to about 0.9 V (scratch runs of the schematic), and op1 settles the replica loop within the settling time
 given below. The park is open by then, so the kick does not reach OUT.
 
-EN must have edges of 20 ns or less. A slower edge lets the park and the
-compensation and replica switches conduct together, and no run covers it.
+EN must have edges of 20 ns or less. The row enable holds both a sharp edge
+through the bench driver and 20 ns edges straight at the pin. The slow edge
+moves OUT further while disabled (-16.5 mV against -12.9 mV at fast and
+0.7 V, see Further figures), and leaves the change across the toggle within
+the row. A slower edge lets the park and the compensation and replica
+switches conduct together, and no run covers it.
 
 Start-up clamp
 ~~~~~~~~~~~~~~
@@ -298,8 +302,10 @@ Further figures
 
 These figures are held to no row. Those of the dummy, slew, leak and acquire
 benches come from the runs of ``make datasheet`` (doc/datasheet_record.rst,
-commit 76be202), and the enable figures from the enable bench of the CI run
-named above. All are of the
+commit 2aee0e8), and the enable figures with EN through the bench driver from
+the enable bench of the CI run named above. Those with 20 ns EN edges at the
+pin are from ``signoff sim signoff/needlepump.toml enable --corner CORNER``
+at commit 1f593e9, one corner at a time. All are of the
 extracted core and op1, at the typical, slow and fast corners, and at 0.7 V,
 1.5 V and 2.3 V where the bench runs at several output voltages. Their
 definitions are in design_notes.rst.
@@ -360,19 +366,19 @@ definitions are in design_notes.rst.
      - nA
    * - Largest extra charge of the first ten in-phase cycles after UP was
        held for 20 cycles, 0.7 V to 2.3 V (``acquire.first_fc``)
-     - 23.1 to 29.8
+     - 23.2 to 29.8
      - 24.5 to 32.7
-     - 23.5 to 29.8
+     - 23.5 to 29.9
      - fC
    * - Time until DUMMY is back within 1 mV of OUT (``acquire.recover_ns``)
-     - 145 to 165
+     - 146 to 165
      - 205 to 306
-     - 148 to 185
+     - 149 to 185
      - ns
    * - The same after DN was held (``acquire.first_dn_fc``)
-     - -30.8 to -23.3
-     - -30.5 to -25.4
-     - -31.9 to -24.6
+     - -30.9 to -23.3
+     - -30.6 to -25.5
+     - -32.0 to -24.7
      - fC
    * - Recovery after DN was held (``acquire.recover_dn_ns``)
      - 165 to 206
@@ -385,17 +391,27 @@ definitions are in design_notes.rst.
      - 0.40
      - 0.30
      - us
-   * - Peak excursion of OUT while disabled, worst over 0.7 V to 2.3 V
-       (``enable.peak_mv``)
+   * - Peak excursion of OUT while disabled, EN through the bench driver,
+       worst over 0.7 V to 2.3 V (``enable.peak_mv``, en_pin=0)
      - -10.8
      - -9.1
      - -12.9
      - mV
+   * - The same with 20 ns EN edges at the pin (en_pin=1)
+     - -14.2
+     - -11.5
+     - -16.5
+     - mV
    * - Change of OUT across an EN toggle, 0.7 V to 2.3 V (``enable.step_mv``,
-       the project's row enable)
+       the project's row enable), EN through the bench driver
      - -0.74 to -0.20
      - -0.57 to 0.13
      - -0.94 to -0.46
+     - mV
+   * - The same with 20 ns EN edges at the pin (en_pin=1)
+     - -0.69 to 0.40
+     - -0.58 to 0.79
+     - -0.79 to -0.02
      - mV
 
 While UP or DN is held for whole reference periods, as in acquisition, op2
@@ -422,29 +438,28 @@ Corners outside CI
 
 CI runs the three corners of the table above. Two more sets of runs are made
 outside CI by make targets, on the extracted core and op1 and without
-mismatch samples, and are written up by bench/record.py.
+mismatch samples, and are written up by bench/record.py, which quotes
+signoff's own table and values of each run.
 
 ``make pvt`` runs the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss,
 2.97 V, 100 C (slow_hot, where the sink has the least headroom at 0.7 V and the
-PFD is slowest) and at ff, 3.63 V, -20 C (fast_cold). Every row is met there
-(doc/pvt_record.rst). The tightest figures are a gain of 19.15 uA at
-fast_cold and 2.3 V, and a phase margin of op2 of 63.2 degrees at fast_cold
-and 2.3 V.
+PFD is slowest) and at ff, 3.63 V, -20 C (fast_cold). signoff's table calls
+every row met there (doc/pvt_record.rst, runs of commit e4ca8e4). The
+tightest figures are a gain of 19.15 uA at fast_cold and 2.3 V, and a phase
+margin of op2 of 63.1 degrees at fast_cold and 2.3 V.
 
 ``make crossed`` runs each block's shortest bench (op1_gain, core_replica,
 mismatch, stability, startup, and charge at 1.5 V) at the crossings of the
 supply, temperature and passive ranges: ff at 2.97 V and 100 C, ss at 3.63 V
 and -20 C, ss with bcs passives, ff with wcs passives, and the two corners of
-``make pvt``. No block stopped working and no row was missed
-(doc/crossed_record.rst). The tightest figures are at ff, 2.97 V, 100 C: a
-phase margin of op2 of 60.2 degrees at 0.7 V with UP held, and of the replica
-loop of 65.6 degrees at 1.5 V. Start-up takes at most 1.68 us (ss, 3.63 V,
--20 C), and op1's gain is at least 76.9 dB.
+``make pvt``. Every run completed, and signoff's table calls every row met
+(doc/crossed_record.rst, runs of commit 8c4cefe). The tightest figures are at
+ff, 2.97 V, 100 C: a phase margin of op2 of 60.2 degrees at 0.7 V with UP
+held, and of the replica loop of 65.3 degrees at 1.5 V. Start-up takes at
+most 1.68 us (ss, 3.63 V, -20 C), and op1's gain is at least 76.9 dB (ff with
+wcs passives).
 
-Both records were made from commit 4f05bc5 with uncommitted changes: the model
-bench and its rows in the sign-off configuration, new measurement functions,
-and Rz of op1's gain bench load lengthened to the 51.4 um of core. No circuit
-was changed.
+Both sets of runs were made with op1's dummy fingers in place.
 
 Layout
 ------
