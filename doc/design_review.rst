@@ -9,7 +9,8 @@ changes to the plan, since folded into the datasheet's description of the
 design) went through a fresh review of the same kind, whose findings are C1 onward.
 The first transistor cut was then read as a whole (F1 to F6), and each repair
 that changed the circuit went to a fresh reviewer again (E1 to E5, G1 to G4).
-The drawn and modelled design was read last (M1 to M8).
+The drawn and modelled design was read next (M1 to M8), and the changes to
+the model that followed went to a fresh reviewer (L1 to L7).
 
 In the tables of the plan and of the changed plan, figures at typical are from
 the CI run of the first cut (commit 666724d, schematic). Later figures name
@@ -420,6 +421,40 @@ specification failed.
      - Severity
      - Fix or reason for none
      - Covered by, figure at typical
+   * - M1
+     - model_agreement compared the static curve that the fit copies with
+       itself, and the model's gain of each sign differed from the
+       transistors' isolated steps by -1.40 % to +1.94 % (fast), a step's
+       charge by up to 0.44 fC. The transistors' two signs differ by up to
+       2.2 % (typical, 2.3 V), which the model gave as 0.00006 %.
+     - serious
+     - The charge of each step is fitted from transistor step runs at seven
+       voltages (steps of -1 ns, -50 ps, +50 ps and +1 ns in CI) and compared
+       with transistor runs at 1.6 V and 2.1 V that the fit does not use.
+       The static figures take the model's currents from steps beyond the
+       table. The transistors' asymmetry is printed by the slope bench.
+     - project rows model_gain, model_gain_typical and model_step_charge at
+       every corner; stretch row asymmetry; make model-record
+   * - M2
+     - Near lock the transistors' incremental gain was 20.5 uA to 20.9 uA
+       against the model's 19.72 uA, and the pull at 10 % frequency error
+       differed by +4.4 % (FB fast) and -5.4 % (FB slow).
+     - serious
+     - Steps of 50 ps in the CI table (20 ps in the full table), a blind
+       window for each input fitted by a bisection of transistor runs, and
+       a lag of the replica node while OUT ramps (the FB-slow error, which
+       the blind window does not explain).
+     - project rows model_gain (50 ps steps) and model_pull (typical);
+       make model-record at slow and fast
+   * - M3
+     - The model gave full matched current at once after EN rose, held its
+       0.5 V values below the table, and had no term for the charge after
+       acquisition. The datasheet did not say so.
+     - minor
+     - A wake table played back for the first 30 pairs after EN, and the
+       static table from 0 V to VDD. The datasheet's model section states
+       what the model leaves out.
+     - make model-record (wake at 1.1 V and 1.9 V against the transistors)
    * - M4
      - The enable bench drove EN through the inverter driver, which squares
        a slow edge. With 20 ns edges at the pin the change across the toggle
@@ -434,6 +469,14 @@ specification failed.
        at commit 1f593e9 (``signoff sim``, extracted): peak -14.2 mV,
        change -0.69 mV to 0.40 mV (-16.5 mV and -0.79 mV to -0.02 mV at
        fast)
+   * - M5
+     - The datasheet gave 1.3 fF of GP-to-N1 coupling; the extracted core
+       has 4.5 fF around Rz.
+     - minor
+     - Corrected in the datasheet with the nets named (GP to rz_end
+       3.21 fF, GP to N1 0.91 fF, cc_top to N1 0.31 fF, cc_top to rz_end
+       0.11 fF).
+     - extracted core of the typical corner
    * - M6
      - op1's input-pair, folding and cascode rows started and ended on live
        fingers against the guard ring, while core has dummies in every
@@ -462,3 +505,91 @@ specification failed.
        ``make crossed`` (8c4cefe) and ``make datasheet`` (2aee0e8),
        doc/pvt_record.rst, doc/crossed_record.rst and
        doc/datasheet_record.rst
+   * - M8
+     - The model bench ran its transients one after another, so its planted
+       fault took 457 s of a CI run.
+     - minor
+     - The model bench runs its transistor runs as parallel processes of one
+       thread each, at most eight at a time.
+     - CI wall time in the README
+
+Findings on the model change
+----------------------------
+
+Building the model showed that the charge of a long step moves with OUT where
+op1 hands over between its input pairs, that the static figures could no
+longer be read from steps inside the step table, and that the pull with FB
+slow is set by the current that the replica loop adds while OUT ramps, for
+which a lag term was tried. These changes went to a fresh reviewer with the
+specification, the plan and a description of the change, who worked cases at
+the corners with the project's own decks and a model testbench on the loop
+filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The lag term counted a step's own ramp twice: the step table, fitted
+       on the loop filter, already holds it, so a 1 ns step on the filter
+       gained 1.07 % of 20 uA and 0.21 fC (typical, 1.5 V, 93 uA/V and
+       20 ns). The comparison at a fixed OUT could not see it.
+     - serious
+     - The lag term was taken out of the model.
+     - design_notes.rst, Pull with FB slow, three attempts; row model_pull
+       unmet and in signoff/pending
+   * - L2
+     - The follower, sampled at the PFD events on the ripple of C2, turned
+       the term negative while OUT climbed steadily, and doubled the error
+       of the cycles with FB early (1.57 fC to 3.10 fC a cycle).
+     - serious
+     - As L1.
+     - as L1
+   * - L3
+     - G and TAU could not be told apart from the held run: the residual
+       was 6.29 fC at 45 ns and 6.42 fC at 70 ns, while the pull moved from
+       -0.1 % to -1.3 %, and to -3.0 % at 20 ns.
+     - serious
+     - As L1. A term driven by the mean slope of OUT over whole cycles and
+       fitted from two ramp rates would be identifiable; it was not built,
+       because its fit runs do not fit in the CI time.
+     - as L1
+   * - L4
+     - With rows at 0.7 V and 1.1 V, and at 1.9 V and 2.3 V, the fast
+       corner's gain was 0.78 % and 0.76 % off at 0.8 V and 2.2 V, which CI
+       did not compare. In CI the slow corner was also 0.58 % off at 2.1 V.
+     - serious
+     - The step table has a row every 0.2 V from 0.7 V to 2.3 V, and CI
+       compares at 0.8 V, 1.6 V and 2.2 V.
+     - rows model_gain and model_step_charge at every corner
+   * - L5
+     - Neither row can fail on an error of the short steps alone: a 50 ps
+       step carries 0.25 % of the least-squares weight, and 0.2 fC is 20 %
+       of its charge. CI compares only the table's own step sizes.
+     - serious
+     - The gain of each 50 ps step is printed and held by a stretch row at
+       1 %, which it misses (the transistors' 50 ps charge moves by about
+       0.05 fC between neighbouring rows). The whole table of make
+       model-record is compared at step sizes between its own.
+     - stretch row model_short_gain; make model-record
+   * - L6
+     - The static figures, taken from steps of 2 ns and 3 ns beyond the
+       table, compare the static table with itself and cannot fail on the
+       step table, W or the blind window.
+     - minor
+     - The rows' descriptions and the datasheet say so. The step table and
+       W are held by model_gain and model_step_charge.
+     - rows model_agreement, model_mismatch
+   * - L7
+     - CI went over its time aim: about 15,800 CPU s by count, 37 min.
+     - serious
+     - The lag fit was dropped, the step runs take one reference cycle and
+       one tail cycle after steps under 100 ps, the pull comparison runs
+       inside the model bench at typical, and the unit tests run beside the
+       sign-off. The time that remains is given in the README.
+     - CI wall time in the README
