@@ -247,11 +247,13 @@ each figure from what its deck writes.
        the IP's own supply over ten cycles, the 20 uA reference included.
    * - enable
      - Whole circuit on the filter, REF and FB in phase. EN low for 0.5 us and
-       high again. Change of OUT across the toggle, settling time and peak
-       excursion.
+       high again, once through the bench driver and once with 20 ns edges
+       straight at the pin. Change of OUT across the toggle, settling time
+       and peak excursion.
    * - model
-     - Block runs, fit, and the model in Icarus and Verilator, as described
-       under Behavioural model.
+     - Block runs, fit, and the model in Icarus and Verilator against step
+       runs that the fit does not use, and at typical against bench/top.spice,
+       as described under Behavioural model.
 
 Every bench runs with Gear integration and a 1 TOhm shunt on every node
 (3.6 pA at most). With the trapezoidal method the pump current alternates by
@@ -543,42 +545,127 @@ It runs unchanged in Icarus Verilog (``-g2012``) and in Verilator
      - PFD state.
 
 The PFD is a tri-state machine. A rising REF edge sets up and a rising FB edge
-sets dn while EN is high. When both are set they clear together after the
-fitted reset pulse W. Between events the pump delivers
+sets dn while EN is high. A pair starts with the first of the two edges and is
+complete at the second, and both flags clear together the fitted reset pulse
+W after the second edge. A REF edge that comes less than BREF after the
+second edge of a pair, and an FB edge less than BFB after it, is lost, as in
+the transistors, whose flip-flops are held in reset for longer than the
+overlap of UP and DN lasts. Between events the pump delivers
 
     iout = Iup(V) up - Idn(V) dn
 
-with Iup and Idn interpolated linearly in V = vout from the table and held at
-its ends. At each reset the model adds the impulse
+with Iup and Idn interpolated linearly in V = vout from the static table,
+which runs from 0 V to VDD. At each reset the model adds an impulse that
+makes the charge of the pair exactly
 
-    Qr(V) = Q0(V) - (Iup(V) - Idn(V)) W
+    Q(pair) = Q0(V) + dQ(D, V) + w_k(V)
 
-where Q0(V) is the net charge per cycle of the transistors with REF and FB in
-phase (charge sharing, injection and the reset overlap). With FB late by D the
-charge per cycle is therefore Iup D + Q0, and with FB early by D it is
-Q0 - Idn D.
+where D is the FB edge time less the REF edge time of the pair and V is vout
+at the reset. Q0(V) is the transistors' net charge per cycle with REF and FB
+in phase (charge sharing, injection and the reset overlap). dQ(D, V) is the
+excess charge of a phase step over Q0, interpolated linearly in D through
+the table's steps and the point (0, 0), and in V between the table's rows.
+Beyond the table's largest step the static currents carry on, so that
+dQ(D, V) = dQ(Dmax, V) + Iup(V) (D - Dmax) for a longer late FB, and the same
+with Idn for an early one. w_k(V) is the wake: the excess charge of the k-th
+pair after EN rises, for the first pairs that the table holds, and nothing
+after them or in a run that starts enabled. EN low clears both flags and
+drops a pair in progress without an impulse.
 
-The tables are fitted at each corner by the model bench (model/bench.py,
-bench ``model`` of signoff/needlepump.toml) from the extracted blocks: Iup and
-Idn from a static sweep of core, op1 and op2 every 0.2 V from 0.5 V to 2.5 V,
-Q0 and W from in-phase transients of the whole circuit at 0.7 V, 1.1 V,
-1.5 V, 1.9 V and 2.3 V. The bench then runs the model in both simulators at
-FB delays of -1 ns, 0 and +1 ns from 0.7 V to 2.3 V in 50 mV steps, takes
-Iup = (Q(+D) - Q(0))/D and Idn = (Q(0) - Q(-D))/D, so that the reset pulse and
-Q0 cancel, and compares that mismatch with a static sweep of the transistors
-every 50 mV that the fit never used (row model_agreement). It fails when a
-simulation fails, when a table is missing or garbled, or when the two
-simulators differ by more than 0.1 aC in a charge or 0.1 ps in static phase
-offset.
-
-The table file is plain numbers in SI units, and the bench writes it as
-tables.txt into its run folder::
+The table file is plain numbers in SI units::
 
     W
+    BREF BFB
     NI
-    v iup idn        (NI lines, v ascending, currents positive)
+    v iup idn            (NI lines from 0 V to VDD, v ascending)
     NQ
-    v q0             (NQ lines, v ascending)
+    v q0                 (NQ lines, v ascending)
+    NS ND
+    d_1 ... d_ND         (phase steps, ascending, none zero, both signs)
+    v dq_1 ... dq_ND     (NS lines, v ascending)
+    NE NK                (0 0 for no wake table)
+    v w_1 ... w_NK       (NE lines, v ascending)
+
+The model stops with a message that names the file and the entry when an
+entry is missing, not a number or out of order.
+
+Fitting
+~~~~~~~
+
+The model bench (model/bench.py) fits the tables at each corner from the
+extracted blocks, and runs its transistor runs as parallel ngspice processes
+of one thread each, at most eight at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Table
+     - Transistor runs
+   * - Iup, Idn
+     - core, op1 and op2 with the switches held, OUT swept down from VDD to
+       0.5 V by DC, and below 0.5 V by a transient down to 0 V and back up at
+       0.05 V/us, read on the way up. The start-up clamp has two states
+       there, and the way up is the one that a loop rising from a discharged
+       filter meets.
+   * - W, Q0, dQ
+     - the whole circuit on the loop filter, one step run every 0.2 V from
+       0.7 V to 2.3 V: two cycles to settle, then steps of -50 ps, +50 ps,
+       -1 ns and +1 ns, each after an in-phase reference cycle of its own
+       and followed by the in-phase cycles that carry its tail (two after a
+       step of 100 ps or more, one after a shorter one, whose tail cycle is
+       the next step's reference). The excess of each step is taken against
+       its own reference, because the in-phase charge drifts by up to
+       0.15 fC over the first ten cycles of a run. The charge of a long step
+       falls by about 0.5 fC between 1.3 V and 1.8 V, where op1 hands over
+       from one input pair to the other, and bends near both ends of the
+       range.
+   * - BREF, BFB
+     - a bisection, to 46 ps, of the delay after a completed pair at which
+       an edge of the first input is taken again.
+   * - w_k
+     - ``make model`` and ``make model-record`` only: the charge of the
+       first 30 cycles after EN rises with REF and FB in phase, at 0.7 V,
+       1.5 V and 2.3 V, less the settled charge of the same run.
+
+The step and wake runs use a relative tolerance of 1e-4 and a 200 ps step
+limit, which read each cycle's charge about 0.03 fC lower than the charge
+bench's 1e-5 and 50 ps, alike in every cycle.
+
+Comparison with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@COMPARISON@
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model holds the currents, charges and timing that the tables give, and
+nothing that depends on the history of OUT or of the pulses:
+
+- The current that the replica loop adds while OUT ramps. N1 lags OUT, and
+  the source delivers more than its static current: 6.5 % to 7.5 % with UP
+  held and OUT ramping at about 0.45 V/us (``slew.error_pct``), and up to
+  14 % in the first 340 ns of the top bench with FB slow (typical). The
+  model's pull toward REF at 10 % frequency error is therefore about 5 %
+  low, and row model_pull is unmet and listed in signoff/pending. A term
+  for it was tried and taken out (design_notes.rst, Pull with FB slow,
+  three attempts).
+- The recovery of DUMMY after UP or DN was held for whole periods: the
+  first pulses after acquisition carry 23 fC to 33 fC more than in lock
+  (``acquire.first_fc``).
+- Steps longer than the table's 1 ns take the static currents for the rest
+  of the pulse, so the charge of a long pulse lacks the dynamic part that
+  the two items above describe.
+- Device mismatch: the tables are fitted from the extracted blocks without
+  mismatch samples, so the model's mismatch is the systematic one (about
+  0.0001 %), not the spread of row mismatch_mc.
+- The wake table only comes with ``make model`` and ``make model-record``;
+  the tables of CI have none.
+- Noise, and supply or temperature between the corners.
+
+Use in a PLL simulation
+~~~~~~~~~~~~~~~~~~~~~~~
 
 model/loop.sv is the behavioural PLL of the model bench: a 50 MHz reference,
 the model, the bench's loop filter integrated exactly between events, an
@@ -587,16 +674,6 @@ ideal VCO of 500 MHz/V at 20 times the reference and a divide-by-20. It starts
 static phase offset (the mean FB edge time minus REF edge time over the last
 200 cycles, row spo) and the lock time (the last REF edge at which the phase
 error was more than 10 ps from that offset).
-
-The model bench records its speed in each run as the time per reference
-cycle of the transistor netlist (the in-phase transient at 1.5 V, model
-loading included) divided by that of the model's loop. In the CI run of
-d3fc97b the model was 8200 to 8800 times faster in Icarus and 174000 to
-215000 times faster in Verilator, over the three corners. Verilator first
-builds each testbench, in about 16 s. The two simulators returned the same
-charges to the last digit printed (``model.simulators_fc`` = 0) and the same
-static phase offset. The static phase offset at 1.5 V is 10.7 ps at typical,
-0.09 ps at slow and 16.2 ps at fast, and each loop locks in 3.7 us.
 
 To drop the model into a PLL simulation, instantiate it with the loop's own
 filter, VCO and divider, and pass it a table file of the corner wanted::
@@ -610,8 +687,12 @@ filter, VCO and divider, and pass it a table file of the corner wanted::
 A filter integrates iout over each interval between changes, and adds the
 change of qimpulse as a step of charge. Run it with the table as a plusarg::
 
+    make model
     iverilog -g2012 -s loop -o loop.vvp model/needlepump.sv model/loop.sv
-    vvp -n loop.vvp +tables=build/signoff/needlepump/spec/model/typical/tables.txt
+    vvp -n loop.vvp +tables=build/model/spec/model_full/typical/tables.txt
 
-``make model`` runs the model bench at the typical corner, which writes that
-table, and prints the model's figures.
+``make model`` fits the whole step table at the typical corner (steps of
+20 ps to 1 ns of both signs every 0.2 V from 0.7 V to 2.3 V, and the wake),
+which takes about ten minutes on eight cores, and writes that table. The
+tables of the other corners are left by ``make model-record``
+(build/model-record/model_full-CORNER/spec/model_full/CORNER/tables.txt).

@@ -410,7 +410,20 @@ Step charge between the fit's voltages
    hands over from its PMOS input pair to its NMOS pair, and rises again
    above 1.9 V. Fix: the fit runs at 0.7, 1.1, 1.3, 1.5, 1.7, 1.9 and 2.3 V.
    The midpoints of those intervals then read within 0.04 fC of the
-   interpolation in the same runs.
+   interpolation in the same runs. The first CI run with that table still
+   missed model_gain at slow (0.58 % at 2.1 V, between rows 0.4 V apart), so
+   the table now has a row every 0.2 V, and CI compares at 0.8, 1.6 and
+   2.2 V.
+
+Drift of the in-phase charge in the step runs
+   With the table every 0.2 V, model_gain read 0.67 % at fast, and the
+   charge of a 1 ns step at 0.7 V looked 0.25 fC away from that at 0.8 V.
+   Cause: the step runs took Q0 from one reference cycle after one cycle to
+   settle, and at fast and 0.7 V the first cycle carried -5.5 fC and the
+   in-phase charge then drifted by 0.15 fC over ten cycles, which entered
+   every step's excess three times over. Fix: two cycles to settle, and
+   each step taken against an in-phase reference cycle just before it (the
+   tail cycle of a 50 ps step serves as the next reference).
 
 Pull with FB slow, three attempts
    With the blind window taken as the reset pulse, the model's pull at 10 %

@@ -28,12 +28,13 @@ FIRST_EDGE = 5e-9
 EDGE = 100e-12
 WINDOW_LEAD = 5e-9
 
-# step runs: one cycle to settle from the operating point, an in-phase reference cycle
-# for Q0, then each step with the in-phase cycles that carry its tail. A step of 100 ps or
-# more leaves about 0.3 fC in the next cycle and 0.08 fC in the one after (typical, 1 ns);
-# a shorter one leaves under 0.01 fC after one
-SETTLE = 1
-REFERENCE = 1
+# step runs: two cycles to settle from the operating point, then each step after an
+# in-phase reference cycle of its own and with the in-phase cycles that carry its tail.
+# The in-phase charge drifts by up to 0.15 fC over the first ten cycles (fast, 0.7 V),
+# which a reference for the whole run would put into every step. A step of 100 ps or
+# more leaves about 0.3 fC in the next cycle and 0.08 fC in the one after (typical,
+# 1 ns); a shorter one leaves under 0.01 fC, so its tail cycle is the next reference
+SETTLE = 2
 LONG_GAP = 2
 SHORT_GAP = 1
 SHORT_STEP_S = 100e-12
@@ -42,12 +43,16 @@ SHORT_STEP_S = 100e-12
 def gaps(steps):
     return [SHORT_GAP if abs(step) < SHORT_STEP_S else LONG_GAP for step in steps]
 
+
+def run_order(steps):
+    """Short steps first, whose tail cycles serve as references, then the long ones."""
+    return sorted(steps, key=lambda step: (abs(step) >= SHORT_STEP_S, step))
+
 # the charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
 # over from one input pair to the other, and bends near both ends of the range, so the
-# table has a row every 0.2 V. At fast the main cascode leaves saturation just above
-# 0.7 V, and a 1 ns step's charge changes by 0.25 fC by 0.8 V, hence the row at 0.75 V.
-# CI compares a short table at three midpoints; make model-record the whole one
-FIT_V = [0.7, 0.75] + [round(0.9 + 0.2 * step, 6) for step in range(8)]
+# table has a row every 0.2 V. CI compares a short table at three midpoints; make
+# model-record fits and compares the whole one
+FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
 COMPARE_V = [0.8, 1.6, 2.2]
 FIT_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
 COMPARE_STEPS = FIT_STEPS
@@ -158,10 +163,15 @@ class Corner:
         self.header = header
         self.cells = cells
         self.seconds = {}
+        self.names = set()
 
-    def run(self, name, template, values):
+    def run(self, name, template, values, again=False):
         values = dict(values, HEADER=self.header, CELLS=self.cells, ROOT=ROOT)
         folder = os.path.join(self.folder, name)
+        # two runs in one folder would append to each other's data files
+        if not again and name in self.names:
+            raise BenchError(f"two runs named {name}")
+        self.names.add(name)
         self.seconds[name] = ngspice(folder, f"{template}", fill(template, values))
         return folder
 
@@ -186,23 +196,25 @@ class Corner:
         return wide, fine
 
     def steps(self, voltage, steps):
-        delays = fit.step_schedule(SETTLE, REFERENCE, steps, gaps(steps))
+        steps = run_order(steps)
+        delays, references, _ = fit.step_schedule(SETTLE, steps, gaps(steps), SHORT_STEP_S)
         stop = FIRST_EDGE + len(delays) * PERIOD
         edges = [(FIRST_EDGE + k * PERIOD + delay, FIRST_EDGE + k * PERIOD + PERIOD / 2)
                  for k, delay in enumerate(delays)]
-        name = f"steps_{voltage:.1f}"
+        name = f"steps_{voltage:.2f}"
         folder = self.run(name, "steps.spice", {
             "VOUT": voltage, "FB": pwl(edges, stop), "STOP": f"{stop:.6e}",
             "MEASURES": cycle_measures(len(delays), FIRST_EDGE, "steps.dat"),
-            "PULSE": f"{FIRST_EDGE + (SETTLE + REFERENCE - 1) * PERIOD - WINDOW_LEAD:.6e}",
+            "PULSE": f"{FIRST_EDGE + references[0] * PERIOD - WINDOW_LEAD:.6e}",
         })
-        q0, windows = fit.step_windows(cycles_of(os.path.join(folder, "steps.dat"), len(delays)),
-                                       SETTLE, REFERENCE, steps, gaps(steps))
+        q0, excess = fit.step_run(cycles_of(os.path.join(folder, "steps.dat"), len(delays)),
+                                  SETTLE, steps, gaps(steps), SHORT_STEP_S)
         pulse = fit.read_named(os.path.join(folder, "steps_pulse.dat"))
         for key in ("width_up", "width_dn"):
             if key not in pulse:
                 raise BenchError(f"{folder}: no {key}")
-        return {"q0": q0, "windows": windows, "width": fit.reset_pulse(pulse["width_up"], pulse["width_dn"])}
+        return {"q0": q0, "excess": excess, "cycles": len(delays),
+                "width": fit.reset_pulse(pulse["width_up"], pulse["width_dn"])}
 
     def blind(self, lost):
         """Blind window of REF (lost = "ref") or FB after a pair that the other input completes."""
@@ -219,7 +231,7 @@ class Corner:
             folder = self.run(f"blind_{lost}", "blind.spice", {
                 "REF": pwl(edges["ref"], stop), "FB": pwl(edges["fb"], stop), "GAP": f"{gap * 1e12:.1f} ps",
                 "FLAG": flag, "PROBE": f"{again + 1.5e-9:.6e}", "STOP": f"{stop:.6e}",
-            })
+            }, again=True)
             values = fit.read_named(os.path.join(folder, "blind.dat"))
             for key in ("flag_v", "vdd_v"):
                 if key not in values:
@@ -322,20 +334,20 @@ def model_wake(folder, simulator, tables, voltage):
 
 # figures
 
-def model_windows(charges, voltage, steps):
-    """Q0 and the step windows of the model at one voltage, laid out as the transistor runs."""
+def model_excess(charges, voltage, steps):
+    """Q0 and the excess of each step of the model at one voltage, in the windows of the
+    transistor runs; the model's cycles carry no tail, so the excess is Q(D) - Q0."""
     per_cycle = {round(delay * 1e15): charge for v, delay, charge in charges if abs(v - voltage) < 1e-6}
     if 0 not in per_cycle:
         raise BenchError(f"the model has no in-phase charge at {voltage} V")
     q0 = per_cycle[0]
-    windows = []
-    for step in steps:
+    excess = []
+    for step, gap in zip(steps, gaps(steps)):
         key = round(step * 1e15)
         if key not in per_cycle:
             raise BenchError(f"the model has no charge at {voltage} V and {step * 1e12:.0f} ps")
-        gap = gaps([step])[0]
-        windows.append((step, per_cycle[key] + gap * q0, 1 + gap))
-    return q0, windows
+        excess.append((step, per_cycle[key] - q0, 1 + gap))
+    return q0, excess
 
 
 def step_figures(charges, compare, steps):
@@ -344,13 +356,10 @@ def step_figures(charges, compare, steps):
     the comparison voltages."""
     gain = charge = short = in_phase = 0.0
     for voltage, run in compare.items():
-        q0, windows = model_windows(charges, voltage, steps)
-        gain = max(gain, fit.gain_difference_pct(fit.slope_rows(q0, REFERENCE, windows),
-                                                 fit.slope_rows(run["q0"], REFERENCE, run["windows"])))
-        model_excess = fit.step_excess(q0, windows)
-        transistor_excess = fit.step_excess(run["q0"], run["windows"])
-        charge = max(charge, fit.step_charge_difference(model_excess, transistor_excess))
-        short = max(short, fit.short_step_gain_pct(model_excess, transistor_excess, SHORT_STEP_S))
+        q0, excess = model_excess(charges, voltage, steps)
+        gain = max(gain, fit.gain_difference_pct(fit.slope_rows(excess), fit.slope_rows(run["excess"])))
+        charge = max(charge, fit.step_charge_difference(excess, run["excess"]))
+        short = max(short, fit.short_step_gain_pct(excess, run["excess"], SHORT_STEP_S))
         in_phase = max(in_phase, abs(q0 - run["q0"]))
     return gain, charge, short, in_phase
 
@@ -397,8 +406,7 @@ def main():
     width = sum(run["width"] for run in fitted.values()) / len(fitted)
     blind = (results["blind_ref"], results["blind_fb"])
     in_phase = [(voltage, run["q0"]) for voltage, run in fitted.items()]
-    steps, step_rows = fit.step_table({voltage: fit.step_excess(run["q0"], run["windows"])
-                                       for voltage, run in fitted.items()})
+    steps, step_rows = fit.step_table({voltage: run["excess"] for voltage, run in fitted.items()})
     wake = []
     if options.full:
         for voltage in WAKE_FIT_V:
@@ -444,7 +452,7 @@ def main():
     print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
     print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
     print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
-    cycle_seconds = corner.seconds["steps_1.5"] / len(fit.step_schedule(SETTLE, REFERENCE, fit_steps, gaps(fit_steps)))
+    cycle_seconds = corner.seconds["steps_1.50"] / fitted[1.5]["cycles"]
     for simulator in simulators:
         print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
 

@@ -89,48 +89,59 @@ def reset_pulse(width_up, width_down):
 
 # phase steps
 
-def step_schedule(settle, reference, steps, gaps):
-    """FB delay of every cycle of a step run: settle and reference cycles in phase, then
-    each step followed by its count of in-phase cycles, which carry its tail."""
-    if settle < 0 or reference < 1 or len(gaps) != len(steps) or any(gap < 0 for gap in gaps):
-        raise FitError("a step run needs a reference cycle, a gap for each step and no negative counts")
+def step_schedule(settle, steps, gaps, short):
+    """Layout of a step run: FB delay of every cycle, and for each step the cycle that
+    serves as its in-phase reference and the first cycle of its window.
+
+    settle cycles run in phase first. Every step is preceded by a clean in-phase cycle,
+    its reference, so that a slow drift of the in-phase charge over the run drops out.
+    After a step shorter than short the last of its gap cycles is clean enough to be the
+    next step's reference; after a longer one a cycle of its own is added.
+    """
+    if settle < 0 or len(gaps) != len(steps) or any(gap < 1 for gap in gaps):
+        raise FitError("a step run needs a gap of at least one cycle for each step")
     if any(step == 0 for step in steps):
         raise FitError("a phase step of zero is an in-phase cycle, not a step")
-    delays = [0.0] * (settle + reference)
+    delays = [0.0] * settle
+    references = []
+    starts = []
+    clean = False
     for step, gap in zip(steps, gaps):
+        if not clean:
+            delays.append(0.0)
+        references.append(len(delays) - 1)
+        starts.append(len(delays))
         delays += [step] + [0.0] * gap
-    return delays
+        clean = abs(step) < short
+    return delays, references, starts
 
 
-def step_windows(cycles, settle, reference, steps, gaps):
-    """In-phase charge per cycle and the window of each step, from the charge of every cycle.
+def step_run(cycles, settle, steps, gaps, short):
+    """In-phase charge per cycle and the excess of each step, from the charge of every cycle.
 
-    cycles is [(cycle number, charge)] of a run laid out by step_schedule. Returns Q0,
-    the mean of the reference cycles, and [(step, window charge, cycles in the window)].
+    cycles is [(cycle number, charge)] of a run laid out by step_schedule. Returns Q0, the
+    mean of the references, and [(step, excess, cycles in the window)], the excess being
+    the window's charge less its cycles times the step's own reference.
     """
+    delays, references, starts = step_schedule(settle, steps, gaps, short)
     numbers = [round(index) for index, _ in cycles]
     if numbers != list(range(len(cycles))):
         raise FitError("cycle numbers are not 0, 1, 2, ...")
-    expected = len(step_schedule(settle, reference, steps, gaps))
-    if len(cycles) != expected:
-        raise FitError(f"{len(cycles)} cycles written, {expected} run")
+    if len(cycles) != len(delays):
+        raise FitError(f"{len(cycles)} cycles written, {len(delays)} run")
     charges = [charge for _, charge in cycles]
-    q0 = sum(charges[settle:settle + reference]) / reference
-    windows = []
-    start = settle + reference
-    for step, gap in zip(steps, gaps):
-        windows.append((step, sum(charges[start:start + 1 + gap]), 1 + gap))
-        start += 1 + gap
-    return q0, windows
-
-
-def step_excess(q0, windows):
-    """Excess charge of each step's window over Q0 in every cycle of it: [(step, dQ)]."""
-    return [(step, charge - count * q0) for step, charge, count in windows]
+    excess = []
+    for step, gap, reference, start in zip(steps, gaps, references, starts):
+        window = sum(charges[start:start + 1 + gap])
+        excess.append((step, window - (1 + gap) * charges[reference], 1 + gap))
+    q0 = sum(charges[reference] for reference in references) / len(references)
+    return q0, excess
 
 
 def step_table(runs):
-    """Rows (v, [dQ of each step]) from {v: [(step, dQ)]}, every voltage with the same steps."""
+    """Rows (v, [dQ of each step]) from {v: [(step, dQ, cycles)]}, in the order of the
+    steps, every voltage with the same steps."""
+    runs = {voltage: sorted((step, excess) for step, excess, _ in rows) for voltage, rows in runs.items()}
     voltages = sorted(runs)
     steps = [step for step, _ in runs[voltages[0]]]
     if steps != sorted(steps):
@@ -141,10 +152,11 @@ def step_table(runs):
     return steps, [(voltage, [excess for _, excess in runs[voltage]]) for voltage in voltages]
 
 
-def slope_rows(q0, reference, windows):
-    """Windows in the form of the slope bench: (step in ps, charge, cycles), with the
-    in-phase window first, so that bench/measure.py fits each sign against Q0."""
-    return [(0.0, q0 * reference, reference)] + [(step * 1e12, charge, count) for step, charge, count in windows]
+def slope_rows(excess):
+    """Rows in the form of the slope bench, (step in ps, charge, cycles) with an in-phase
+    window of zero, from [(step, excess, cycles)], so that bench/measure.py fits each
+    sign of the excess through zero."""
+    return [(0.0, 0.0, 1)] + [(step * 1e12, value, count) for step, value, count in excess]
 
 
 def gain_difference_pct(model_rows, transistor_rows, nominal_ua=20.0):
@@ -164,11 +176,11 @@ def gains(rows):
 
 def step_charge_difference(model_excess, transistor_excess):
     """Worst |dQ model - dQ transistors| over the steps, in C."""
-    model = {round(step * 1e15): excess for step, excess in model_excess}
+    model = {round(row[0] * 1e15): row[1] for row in model_excess}
     if len(model) != len(model_excess) or len(transistor_excess) != len(model_excess):
         raise FitError("model and transistors have different steps")
     worst = 0.0
-    for step, excess in transistor_excess:
+    for step, excess, *_ in transistor_excess:
         key = round(step * 1e15)
         if key not in model:
             raise FitError(f"the model has no step of {step * 1e12:.1f} ps")
@@ -179,9 +191,9 @@ def step_charge_difference(model_excess, transistor_excess):
 def short_step_gain_pct(model_excess, transistor_excess, shorter_than_s, nominal_ua=20.0):
     """Worst difference of the gain dQ/D of each step shorter than shorter_than_s between
     model and transistors, in % of nominal; the least-squares gain hardly weighs them."""
-    model = {round(step * 1e15): excess for step, excess in model_excess}
+    model = {round(row[0] * 1e15): row[1] for row in model_excess}
     worst = None
-    for step, excess in transistor_excess:
+    for step, excess, *_ in transistor_excess:
         if abs(step) >= shorter_than_s:
             continue
         key = round(step * 1e15)

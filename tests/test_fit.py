@@ -184,49 +184,51 @@ def test_table_file_refuses_bad_tables(tmp_path, change):
 # step runs
 
 def test_step_schedule_layout():
-    assert fit.step_schedule(1, 2, [-1e-9, 5e-11], [2, 1]) == [0, 0, 0, -1e-9, 0, 0, 5e-11, 0]
+    # short steps share their tail cycle as the next reference; a long one gets its own
+    delays, references, starts = fit.step_schedule(1, [-5e-11, 5e-11, -1e-9, 1e-9], [1, 1, 2, 2], 1e-10)
+    assert delays == [0, 0, -5e-11, 0, 5e-11, 0, -1e-9, 0, 0, 0, 1e-9, 0, 0]
+    assert references == [1, 3, 5, 9]
+    assert starts == [2, 4, 6, 10]
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, 2, [0.0], [2])
+        fit.step_schedule(1, [0.0], [2], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, 0, [1e-9], [2])
+        fit.step_schedule(1, [1e-9], [0], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, 1, [1e-9, 5e-11], [2])
+        fit.step_schedule(1, [1e-9, 5e-11], [2], 1e-10)
 
 
-def test_step_windows_and_excess():
-    # q0 of -0.2 fc; a -1 ns step of -19.5 fc with a tail of -0.3 fc, a +50 ps step of +1 fc
-    charges = [-0.5, -0.2, -0.2, -19.7, -0.5, -0.2, 0.8, -0.2]
+def test_step_run_takes_each_step_against_its_own_reference():
+    # the in-phase charge drifts from -0.3 fc to -0.1 fc; a -50 ps step of -1 fc, a
+    # -1 ns step of -19.5 fc with a tail of -0.3 fc and -0.08 fc, and a +1 ns step of
+    # +19.5 fc with a tail of +0.3 fc
+    charges = [-5.0, -0.3, -1.28, -0.26, -19.74, -0.52, -0.3, -0.2, 19.3, 0.12, -0.1]
     cycles = [(index, charge * 1e-15) for index, charge in enumerate(charges)]
-    q0, windows = fit.step_windows(cycles, 1, 2, [-1e-9, 5e-11], [2, 1])
-    assert q0 == pytest.approx(-0.2e-15)
-    assert windows[0] == (-1e-9, pytest.approx(-20.4e-15), 3)
-    assert windows[1] == (5e-11, pytest.approx(0.6e-15), 2)
-    excess = fit.step_excess(q0, windows)
-    assert excess[0] == (-1e-9, pytest.approx(-19.8e-15))
-    assert excess[1] == (5e-11, pytest.approx(1.0e-15))
+    q0, excess = fit.step_run(cycles, 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
+    assert q0 == pytest.approx((-0.3 - 0.26 - 0.2) / 3 * 1e-15)
+    assert excess[0] == (-5e-11, pytest.approx(-0.94e-15), 2)
+    assert excess[1] == (-1e-9, pytest.approx(-19.78e-15), 3)
+    assert excess[2] == (1e-9, pytest.approx(19.92e-15), 3)
     with pytest.raises(fit.FitError):
-        fit.step_windows(cycles[:-1], 1, 2, [-1e-9, 5e-11], [2, 1])
+        fit.step_run(cycles[:-1], 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_windows([(index + 1, charge) for index, charge in cycles], 1, 2, [-1e-9, 5e-11], [2, 1])
+        fit.step_run([(index + 1, charge) for index, charge in cycles], 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2],
+                     1e-10)
 
 
 def test_step_table_needs_the_same_steps():
-    steps, rows = fit.step_table({1.5: [(-1e-9, -19e-15), (1e-9, 20e-15)], 0.7: [(-1e-9, -18e-15), (1e-9, 21e-15)]})
+    steps, rows = fit.step_table({1.5: [(1e-9, 20e-15, 3), (-1e-9, -19e-15, 3)],
+                                  0.7: [(-1e-9, -18e-15, 3), (1e-9, 21e-15, 3)]})
     assert steps == [-1e-9, 1e-9]
     assert rows == [(0.7, [-18e-15, 21e-15]), (1.5, [-19e-15, 20e-15])]
     with pytest.raises(fit.FitError):
-        fit.step_table({1.5: [(-1e-9, -19e-15), (1e-9, 20e-15)], 0.7: [(-1e-9, -18e-15), (0.5e-9, 10e-15)]})
-    with pytest.raises(fit.FitError):
-        fit.step_table({1.5: [(1e-9, 20e-15), (-1e-9, -19e-15)]})
+        fit.step_table({1.5: [(-1e-9, -19e-15, 3), (1e-9, 20e-15, 3)],
+                        0.7: [(-1e-9, -18e-15, 3), (0.5e-9, 10e-15, 3)]})
 
 
-def windows_of(up_ua, down_ua, q0=-0.2e-15, steps=(-1e-9, -2.5e-10, 2.5e-10, 1e-9)):
-    """Slope-bench rows of a pump with gains up_ua and down_ua and two-cycle tails of nothing."""
-    windows = []
-    for step in steps:
-        gain = up_ua if step > 0 else down_ua
-        windows.append((step, 3 * q0 + gain * 1e-6 * step, 3))
-    return fit.slope_rows(q0, 2, windows)
+def windows_of(up_ua, down_ua, steps=(-1e-9, -2.5e-10, 2.5e-10, 1e-9)):
+    """Slope-bench rows of a pump with gains up_ua and down_ua."""
+    excess = [(step, (up_ua if step > 0 else down_ua) * 1e-6 * step, 3) for step in steps]
+    return fit.slope_rows(excess)
 
 
 def test_gains_of_each_sign():

@@ -87,7 +87,7 @@ The pictures are made by `make pictures` (layout/render.py) from the layouts tha
 | op2 | netlist/op2.spice | the same topology at about 88 uA, with 2 pF on its output, as the buffer that holds DUMMY |
 | needlepump | netlist/needlepump.spice | the top level with the estimated wire loads between blocks |
 | lf | netlist/lf.spice | bench load: 40 pF in series with 10 kOhm, in parallel with 4 pF (cap_cmim and rppd) |
-| model | model/needlepump.sv, model/loop.sv, model/charge_tb.sv | real-number model of pfd and pump, its behavioural PLL and its charge testbench; model/bench.py fits and runs it (model/fit.py, model/hdl.py) |
+| model | model/needlepump.sv, model/loop.sv, model/charge_tb.sv, model/pull_tb.sv, model/wake_tb.sv | real-number model of pfd and pump, its behavioural PLL and its testbenches of charge per cycle, pull at 10 % frequency error and wake after EN; model/bench.py fits it from the transistor decks model/static.spice, model/steps.spice, model/blind.spice and model/wake.spice, runs it and compares it (model/fit.py, model/hdl.py) |
 
 The benches in bench/ are plain ngspice decks. Besides the benches of the specification's rows, bench/enable.spice toggles EN while REF and FB run in phase, once through the bench driver and once with 20 ns edges straight at the pin, and holds the change of OUT across the toggle to 2 mV (the project's own row enable), bench/op1_gain.spice and bench/core_replica.spice hold the drawn blocks alone, and the stability bench runs the replica loop and op2 with the switches idle and with UP or DN held on the loop filter. REF and FB reach the PFD through the bench driver (bench/driver.spice) from a 50 Ohm source with 100 ps edges, and the drivers have their own supply. bench/measure.py computes each figure from what its deck writes, and tests/test_measure.py tests it. bench/dummy.spice, bench/slew.spice, bench/leak.spice and bench/acquire.spice give datasheet figures that no row holds, and run outside CI from bench/records.toml, which also holds the corners of `make pvt` and `make crossed`.
 
@@ -109,29 +109,30 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
-| `make model` | the model bench at the typical corner: block runs, the fit, the model in Icarus and Verilator, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt |
+| `make model` | the model bench with its whole step table and the wake at the typical corner: block runs, the fit, the model in Icarus and Verilator, and its figures; the fitted table is left in build/model/spec/model_full/typical/tables.txt |
 | `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
 | `make test` | everything CI runs |
 | `make pvt` | outside CI: the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss, 2.97 V, 100 C and ff, 3.63 V, -20 C, written up in doc/pvt_record.rst |
 | `make crossed` | outside CI: each block's shortest bench at the crossings of the supply, temperature and passive ranges, written up in doc/crossed_record.rst |
 | `make datasheet` | outside CI: the datasheet figures that no row holds, at the three corners, written up in doc/datasheet_record.rst |
+| `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
 CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1153 s of wall time on 8 cores (19.2 minutes, against an aim of 30 minutes). After a change to how the fit and the records read their files, CI was run again on a clean clone of f4257fb: green in 1194 s, with every configuration at `SIGNOFF PASS`, both planted faults of the whole circuit caught, and a spec/values.csv from which doc/figures.py writes the same electrical table.
 
 ## Behavioural model
 
-model/needlepump.sv is a real-number SystemVerilog model of the PFD and pump for PLL simulations, in Icarus Verilog and Verilator. It takes the REF and FB edges, EN and the OUT voltage, and returns the pump current, its reset impulses and the charge per reference cycle. Its tables (current against OUT for source and sink, in-phase charge against OUT, and the reset pulse) are fitted at each corner from the extracted blocks by the model bench, model/bench.py. doc/datasheet.rst describes its equations, its table file and how to put it in a PLL simulation. For example:
+model/needlepump.sv is a real-number SystemVerilog model of the PFD and pump for PLL simulations, in Icarus Verilog and Verilator. It takes the REF and FB edges, EN and the OUT voltage, and returns the pump current, its reset impulses and the charge per reference cycle. The charge of each pair of edges is the in-phase charge Q0(V) plus the excess charge dQ(D, V) of its phase step D, from a table fitted from step runs of the transistors; beyond the table's largest step the static currents, from 0 V to VDD, carry on. The PFD loses an edge that comes within its fitted blind window after a pair, and the first pairs after EN rises carry a fitted wake. The model bench, model/bench.py, fits the tables at each corner from the extracted blocks, runs its transistor decks as parallel processes of one thread each, and compares the model with step runs at voltages between the fit's (rows model_gain and model_step_charge) and, at typical, with bench/top.spice (row model_pull, unmet, because the model leaves out the current that the replica loop adds while OUT ramps). doc/datasheet.rst describes its equations, its table file, its fit, its comparison with the transistors, what it leaves out and how to put it in a PLL simulation. For example:
 
 ```
 make model
 iverilog -g2012 -s loop -o build/loop.vvp model/needlepump.sv model/loop.sv
-vvp -n build/loop.vvp +tables=build/model/spec/model/typical/tables.txt
+vvp -n build/loop.vvp +tables=build/model/spec/model_full/typical/tables.txt
 ```
 
 runs the behavioural PLL of model/loop.sv (ideal VCO and divider, the bench's loop filter) for 2000 reference cycles and prints its static phase offset and lock time.
 
 ## Documents
 
-doc/datasheet.rst is the reference manual: the design as built, pins, operating conditions, the electrical table of every row over the corners, curves, layout and the model. doc/design_notes.rst records each design failure with its cause and fix, and how the datasheet figures that no row holds are measured. doc/design_review.rst holds the findings of the reviews, with the row or run that covers each. doc/pvt_record.rst, doc/crossed_record.rst and doc/datasheet_record.rst are generated by bench/record.py from the runs outside CI, and quote signoff's own table and values of each run with its command, times and exit status.
+doc/datasheet.rst is the reference manual: the design as built, pins, operating conditions, the electrical table of every row over the corners, curves, layout and the model. doc/design_notes.rst records each design failure with its cause and fix, and how the datasheet figures that no row holds are measured. doc/design_review.rst holds the findings of the reviews, with the row or run that covers each. doc/pvt_record.rst, doc/crossed_record.rst, doc/datasheet_record.rst and doc/model_record.rst are generated by bench/record.py from the runs outside CI, and quote signoff's own table and values of each run with its command, times and exit status.
