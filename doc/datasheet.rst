@@ -295,7 +295,9 @@ to how the fit reads its files, gave a table identical to this one.
 The three curves are made by ``doc/figures.py curves`` from the same run. The
 mismatch curves are the transistors' static sweep (every 50 mV) and the
 model's mismatch taken from the charge per cycle that it returns at FB delays
-of -1 ns, 0 and +1 ns. The charge curve is the excess of each phase step's
+of 2 ns and 3 ns of both signs, beyond its step table, where its static
+current table carries the pulse (so the model's points show that table's
+interpolation). The charge curve is the excess of each phase step's
 window over the in-phase charge, at 1.5 V. The phase margins are the worst of
 three switch states at each output voltage.
 
@@ -610,16 +612,18 @@ of one thread each, at most eight at a time:
        filter meets.
    * - W, Q0, dQ
      - the whole circuit on the loop filter, one step run every 0.2 V from
-       0.7 V to 2.3 V: two cycles to settle, then steps of -50 ps, +50 ps,
-       -1 ns and +1 ns, each after an in-phase reference cycle of its own
-       and followed by the in-phase cycles that carry its tail (two after a
-       step of 100 ps or more, one after a shorter one, whose tail cycle is
-       the next step's reference). The excess of each step is taken against
-       its own reference, because the in-phase charge drifts by up to
-       0.15 fC over the first ten cycles of a run. The charge of a long step
-       falls by about 0.5 fC between 1.3 V and 1.8 V, where op1 hands over
-       from one input pair to the other, and bends near both ends of the
-       range.
+       0.7 V to 2.3 V: a cycle to settle and two in-phase reference cycles,
+       then steps of -50 ps and +50 ps, each with one cycle for its tail,
+       and -1 ns and +1 ns, each after an in-phase reference cycle and with
+       two cycles for its tail (20 ps to 1 ns of both signs in ``make
+       model`` and ``make model-record``, with a reference cycle before every
+       step of 100 ps or more). Q0 is the mean of the reference cycles, and
+       each step's excess is its window's charge less that many times Q0.
+       The in-phase charge of single cycles scatters by about 0.03 fC, which
+       a three-cycle window would triple if one reference cycle were taken.
+       The charge of a long step falls by about 0.5 fC between 1.3 V and
+       1.8 V, where op1 hands over from one input pair to the other, and
+       bends near both ends of the range.
    * - BREF, BFB
      - a bisection, to 46 ps, of the delay after a completed pair at which
        an edge of the first input is taken again.

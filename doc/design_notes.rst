@@ -415,46 +415,29 @@ Step charge between the fit's voltages
    the table now has a row every 0.2 V, and CI compares at 0.8, 1.6 and
    2.2 V.
 
-Drift of the in-phase charge in the step runs
+Scatter of the in-phase charge in the step runs
    With the table every 0.2 V, model_gain read 0.67 % at fast, and the
    charge of a 1 ns step at 0.7 V looked 0.25 fC away from that at 0.8 V.
    Cause: the step runs took Q0 from one reference cycle after one cycle to
    settle, and at fast and 0.7 V the first cycle carried -5.5 fC and the
-   in-phase charge then drifted by 0.15 fC over ten cycles, which entered
-   every step's excess three times over. Fix: two cycles to settle, and
-   each step taken against an in-phase reference cycle just before it (the
-   tail cycle of a 50 ps step serves as the next reference).
+   in-phase charge then drifted by 0.15 fC over ten cycles (that run had op1
+   before its dummy fingers), which entered every step's excess three times
+   over. Attempt: each step against a reference cycle just before it. The
+   next CI run still read 0.61 % at fast (2.2 V), because single in-phase
+   cycles scatter by about 0.03 fC around their mean, partly from the tails
+   of the steps before, and one cycle triples that in a long step's window.
+   Fix: a cycle to settle, two reference cycles, and one more before each
+   long step, with Q0 the mean of all of them. Worked again on the runs of
+   that CI run, the worst gain difference is 0.32 % (typical), 0.44 %
+   (slow, 1.6 V) and 0.27 % (fast). At slow and 1.6 V the long steps' charge
+   curves between 1.5 V and 1.7 V by about 0.09 fC, which is the model's
+   own interpolation error, not scatter.
 
-Pull with FB slow, three attempts
-   With the blind window taken as the reset pulse, the model's pull at 10 %
-   frequency error was +4.4 % (FB fast) and -5.4 % (FB slow) off the
-   transistors'. Attempt 1: a blind window for each input, fitted by a
-   bisection of transistor runs (0.79 ns for both at typical, with W at
-   0.47 ns). FB fast came to +1.1 % (9.90 uA against 9.79 uA), but FB slow
-   stayed at -5.3 % (10.24 uA against 10.81 uA, typical, ``signoff sim
-   signoff/needlepump.toml model_pull --corner typical``). A transistor run
-   of the first 340 ns of bench/top.spice showed the REF edge that comes
-   0.43 ns after FB lost in the transistors as in the model, so the window
-   is not the cause on that side. Cause: while OUT ramps, N1 lags OUT by up
-   to 29 mV and the source delivers up to 22.4 uA against its static
-   19.7 uA, the slewing error of the datasheet. Attempt 2: a follower state
-   that tracks OUT with 20 ns, and an extra source current of 93 uA/V times
-   OUT less the follower while UP is high, both read off that waveform. The
-   pulls came to -0.3 % and +1.4 %, but the step table, fitted on the same
-   filter, already holds the ramp of a step of its own, so a 1 ns step on
-   the filter gained 1.1 % (0.21 fC), and the follower, sampled at the PFD
-   events on the ripple of C2, turned the term negative while OUT climbed
-   steadily (design review L1, L2). Attempt 3: the same term with G and TAU
-   fitted from a transistor run with FB held 8 ns late, then 8 ns early, on
-   the filter. The fit chose 57.6 uA/V and 45 ns (pull -0.1 %), but its
-   residual hardly changes with TAU (6.29 fC at 45 ns, 6.42 fC at 70 ns,
-   7.76 fC at 20 ns) while the pull moves from -0.1 % to -3.0 % over that
-   range, and the double count of attempt 2 remains (L3). The term was
-   taken out. model_pull stays unmet at typical and is listed in
-   signoff/pending with its figure. A term driven by the mean slope of OUT
-   over whole reference cycles, fitted from two ramp rates at every corner,
-   would avoid both faults, but its two fit runs do not fit in the CI time
-   (L7).
+Test tolerances in coulombs
+   A test of the step run passed with a wrong expected Q0, because
+   ``pytest.approx`` adds an absolute tolerance of 1e-12, far above any
+   charge in coulombs. Fix: the fit's tests of charges give a relative
+   tolerance and an absolute one of 1e-24.
 
 Run time of the step runs
    A step run at the tolerance of the charge bench (reltol 1e-5, 50 ps

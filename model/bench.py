@@ -28,13 +28,14 @@ FIRST_EDGE = 5e-9
 EDGE = 100e-12
 WINDOW_LEAD = 5e-9
 
-# step runs: two cycles to settle from the operating point, then each step after an
-# in-phase reference cycle of its own and with the in-phase cycles that carry its tail.
-# The in-phase charge drifts by up to 0.15 fC over the first ten cycles (fast, 0.7 V),
-# which a reference for the whole run would put into every step. A step of 100 ps or
-# more leaves about 0.3 fC in the next cycle and 0.08 fC in the one after (typical,
-# 1 ns); a shorter one leaves under 0.01 fC, so its tail cycle is the next reference
-SETTLE = 2
+# step runs: a cycle to settle from the operating point, two in-phase reference cycles,
+# then the short steps, each with a cycle for its tail, and the long steps, each after an
+# in-phase reference cycle of its own and with two cycles for its tail. A step of 100 ps
+# or more leaves about 0.3 fC in the next cycle and 0.08 fC in the one after (typical,
+# 1 ns). Q0 is the mean of the reference cycles, because single cycles scatter by about
+# 0.03 fC, three times over in the window of a long step
+SETTLE = 1
+REFERENCE = 2
 LONG_GAP = 2
 SHORT_GAP = 1
 SHORT_STEP_S = 100e-12
@@ -45,7 +46,7 @@ def gaps(steps):
 
 
 def run_order(steps):
-    """Short steps first, whose tail cycles serve as references, then the long ones."""
+    """Short steps first, whose tail cycles lead clean into the next step, then the long ones."""
     return sorted(steps, key=lambda step: (abs(step) >= SHORT_STEP_S, step))
 
 # the charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
@@ -197,7 +198,7 @@ class Corner:
 
     def steps(self, voltage, steps):
         steps = run_order(steps)
-        delays, references, _ = fit.step_schedule(SETTLE, steps, gaps(steps), SHORT_STEP_S)
+        delays, references, _ = fit.step_schedule(SETTLE, REFERENCE, steps, gaps(steps), SHORT_STEP_S)
         stop = FIRST_EDGE + len(delays) * PERIOD
         edges = [(FIRST_EDGE + k * PERIOD + delay, FIRST_EDGE + k * PERIOD + PERIOD / 2)
                  for k, delay in enumerate(delays)]
@@ -208,7 +209,7 @@ class Corner:
             "PULSE": f"{FIRST_EDGE + references[0] * PERIOD - WINDOW_LEAD:.6e}",
         })
         q0, excess = fit.step_run(cycles_of(os.path.join(folder, "steps.dat"), len(delays)),
-                                  SETTLE, steps, gaps(steps), SHORT_STEP_S)
+                                  SETTLE, REFERENCE, steps, gaps(steps), SHORT_STEP_S)
         pulse = fit.read_named(os.path.join(folder, "steps_pulse.dat"))
         for key in ("width_up", "width_dn"):
             if key not in pulse:

@@ -89,52 +89,52 @@ def reset_pulse(width_up, width_down):
 
 # phase steps
 
-def step_schedule(settle, steps, gaps, short):
-    """Layout of a step run: FB delay of every cycle, and for each step the cycle that
-    serves as its in-phase reference and the first cycle of its window.
+def step_schedule(settle, reference, steps, gaps, short):
+    """Layout of a step run: FB delay of every cycle, the in-phase reference cycles, and
+    the first cycle of each step's window.
 
-    settle cycles run in phase first. Every step is preceded by a clean in-phase cycle,
-    its reference, so that a slow drift of the in-phase charge over the run drops out.
-    After a step shorter than short the last of its gap cycles is clean enough to be the
-    next step's reference; after a longer one a cycle of its own is added.
+    settle cycles run in phase first, then reference in-phase cycles. A step is preceded
+    by a clean in-phase cycle: after a step shorter than short its gap cycles serve, after
+    a longer one a reference cycle of its own is added.
     """
-    if settle < 0 or len(gaps) != len(steps) or any(gap < 1 for gap in gaps):
-        raise FitError("a step run needs a gap of at least one cycle for each step")
+    if settle < 0 or reference < 1 or len(gaps) != len(steps) or any(gap < 1 for gap in gaps):
+        raise FitError("a step run needs a reference cycle and a gap of at least one cycle for each step")
     if any(step == 0 for step in steps):
         raise FitError("a phase step of zero is an in-phase cycle, not a step")
-    delays = [0.0] * settle
-    references = []
+    delays = [0.0] * (settle + reference)
+    references = list(range(settle, settle + reference))
     starts = []
-    clean = False
+    clean = True
     for step, gap in zip(steps, gaps):
         if not clean:
+            references.append(len(delays))
             delays.append(0.0)
-        references.append(len(delays) - 1)
         starts.append(len(delays))
         delays += [step] + [0.0] * gap
         clean = abs(step) < short
     return delays, references, starts
 
 
-def step_run(cycles, settle, steps, gaps, short):
+def step_run(cycles, settle, reference, steps, gaps, short):
     """In-phase charge per cycle and the excess of each step, from the charge of every cycle.
 
     cycles is [(cycle number, charge)] of a run laid out by step_schedule. Returns Q0, the
-    mean of the references, and [(step, excess, cycles in the window)], the excess being
-    the window's charge less its cycles times the step's own reference.
+    mean of the reference cycles, and [(step, excess, cycles in the window)], the excess
+    being the window's charge less its cycles times Q0. The in-phase charge of single
+    cycles scatters by about 0.03 fC, which a window of three cycles would triple.
     """
-    delays, references, starts = step_schedule(settle, steps, gaps, short)
+    delays, references, starts = step_schedule(settle, reference, steps, gaps, short)
     numbers = [round(index) for index, _ in cycles]
     if numbers != list(range(len(cycles))):
         raise FitError("cycle numbers are not 0, 1, 2, ...")
     if len(cycles) != len(delays):
         raise FitError(f"{len(cycles)} cycles written, {len(delays)} run")
     charges = [charge for _, charge in cycles]
+    q0 = sum(charges[index] for index in references) / len(references)
     excess = []
-    for step, gap, reference, start in zip(steps, gaps, references, starts):
+    for step, gap, start in zip(steps, gaps, starts):
         window = sum(charges[start:start + 1 + gap])
-        excess.append((step, window - (1 + gap) * charges[reference], 1 + gap))
-    q0 = sum(charges[reference] for reference in references) / len(references)
+        excess.append((step, window - (1 + gap) * q0, 1 + gap))
     return q0, excess
 
 

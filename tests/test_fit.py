@@ -149,12 +149,12 @@ def test_table_file_layout(tmp_path):
     assert lines[2] == "2"
     assert [float(x) for x in lines[3].split()] == pytest.approx([0.0, 20.5e-6, 0.0])
     assert lines[5] == "2"
-    assert [float(x) for x in lines[7].split()] == pytest.approx([1.5, -2e-15])
+    assert [float(x) for x in lines[7].split()] == pytest.approx([1.5, -2e-15], rel=1e-9, abs=1e-24)
     assert lines[8] == "2 2"
     assert [float(x) for x in lines[9].split()] == pytest.approx([-1e-9, 1e-9])
-    assert [float(x) for x in lines[11].split()] == pytest.approx([2.3, -18e-15, 19e-15])
+    assert [float(x) for x in lines[11].split()] == pytest.approx([2.3, -18e-15, 19e-15], rel=1e-9, abs=1e-24)
     assert lines[12] == "1 3"
-    assert [float(x) for x in lines[13].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0])
+    assert [float(x) for x in lines[13].split()] == pytest.approx([1.5, 3e-15, -1e-15, 0.0], rel=1e-9, abs=1e-24)
 
 
 def test_table_file_without_wake(tmp_path):
@@ -184,35 +184,37 @@ def test_table_file_refuses_bad_tables(tmp_path, change):
 # step runs
 
 def test_step_schedule_layout():
-    # short steps share their tail cycle as the next reference; a long one gets its own
-    delays, references, starts = fit.step_schedule(1, [-5e-11, 5e-11, -1e-9, 1e-9], [1, 1, 2, 2], 1e-10)
-    assert delays == [0, 0, -5e-11, 0, 5e-11, 0, -1e-9, 0, 0, 0, 1e-9, 0, 0]
-    assert references == [1, 3, 5, 9]
-    assert starts == [2, 4, 6, 10]
+    # short steps lead straight into the next one; a long one is followed by a reference
+    delays, references, starts = fit.step_schedule(1, 2, [-5e-11, 5e-11, -1e-9, 1e-9], [1, 1, 2, 2], 1e-10)
+    assert delays == [0, 0, 0, -5e-11, 0, 5e-11, 0, -1e-9, 0, 0, 0, 1e-9, 0, 0]
+    assert references == [1, 2, 10]
+    assert starts == [3, 5, 7, 11]
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, [0.0], [2], 1e-10)
+        fit.step_schedule(1, 2, [0.0], [2], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, [1e-9], [0], 1e-10)
+        fit.step_schedule(1, 2, [1e-9], [0], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_schedule(1, [1e-9, 5e-11], [2], 1e-10)
+        fit.step_schedule(1, 0, [1e-9], [2], 1e-10)
+    with pytest.raises(fit.FitError):
+        fit.step_schedule(1, 2, [1e-9, 5e-11], [2], 1e-10)
 
 
-def test_step_run_takes_each_step_against_its_own_reference():
-    # the in-phase charge drifts from -0.3 fc to -0.1 fc; a -50 ps step of -1 fc, a
-    # -1 ns step of -19.5 fc with a tail of -0.3 fc and -0.08 fc, and a +1 ns step of
-    # +19.5 fc with a tail of +0.3 fc
-    charges = [-5.0, -0.3, -1.28, -0.26, -19.74, -0.52, -0.3, -0.2, 19.3, 0.12, -0.1]
+def test_step_run_takes_the_steps_against_the_mean_reference():
+    # references of -0.3, -0.26 and -0.22 fc, mean -0.26; a -50 ps step of -1 fc, a -1 ns
+    # step of -19.5 fc with a tail of -0.3 fc and -0.08 fc, and a +1 ns step of +19.5 fc
+    # with a tail of +0.3 fc
+    charges = [-5.0, -0.3, -0.26, -1.26, -0.26, -19.76, -0.56, -0.34, -0.22, 19.24, 0.04, -0.26]
     cycles = [(index, charge * 1e-15) for index, charge in enumerate(charges)]
-    q0, excess = fit.step_run(cycles, 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
-    assert q0 == pytest.approx((-0.3 - 0.26 - 0.2) / 3 * 1e-15)
-    assert excess[0] == (-5e-11, pytest.approx(-0.94e-15), 2)
-    assert excess[1] == (-1e-9, pytest.approx(-19.78e-15), 3)
-    assert excess[2] == (1e-9, pytest.approx(19.92e-15), 3)
+    q0, excess = fit.step_run(cycles, 1, 2, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
+    assert q0 == pytest.approx(-0.26e-15, rel=1e-9, abs=1e-24)
+    assert excess[0] == (-5e-11, pytest.approx(-1.0e-15, rel=1e-9, abs=1e-24), 2)
+    assert excess[1] == (-1e-9, pytest.approx(-19.88e-15, rel=1e-9, abs=1e-24), 3)
+    assert excess[2] == (1e-9, pytest.approx(19.8e-15, rel=1e-9, abs=1e-24), 3)
     with pytest.raises(fit.FitError):
-        fit.step_run(cycles[:-1], 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
+        fit.step_run(cycles[:-1], 1, 2, [-5e-11, -1e-9, 1e-9], [1, 2, 2], 1e-10)
     with pytest.raises(fit.FitError):
-        fit.step_run([(index + 1, charge) for index, charge in cycles], 1, [-5e-11, -1e-9, 1e-9], [1, 2, 2],
-                     1e-10)
+        fit.step_run([(index + 1, charge) for index, charge in cycles], 1, 2, [-5e-11, -1e-9, 1e-9],
+                     [1, 2, 2], 1e-10)
 
 
 def test_step_table_needs_the_same_steps():
@@ -256,8 +258,8 @@ def test_gain_difference_needs_steps_of_both_signs():
 def test_step_charge_difference_in_either_order(first, second):
     model = [(-1e-9, -20e-15 + first), (5e-11, 1e-15 + second)]
     transistors = [(-1e-9, -20e-15), (5e-11, 1e-15)]
-    assert fit.step_charge_difference(model, transistors) == pytest.approx(0.15e-15)
-    assert fit.step_charge_difference(transistors, model) == pytest.approx(0.15e-15)
+    assert fit.step_charge_difference(model, transistors) == pytest.approx(0.15e-15, rel=1e-9, abs=1e-24)
+    assert fit.step_charge_difference(transistors, model) == pytest.approx(0.15e-15, rel=1e-9, abs=1e-24)
 
 
 def test_step_charge_difference_needs_the_same_steps():
@@ -308,8 +310,8 @@ def test_threshold_finds_the_edge_that_is_taken():
 def test_wake_excess_against_the_settled_charge():
     cycles = [(0, 40e-15), (1, -20e-15), (2, 1e-15), (3, 1e-15), (4, 1e-15)]
     q0, excess = fit.wake_excess(cycles, 2, 3)
-    assert q0 == pytest.approx(1e-15)
-    assert excess == pytest.approx([39e-15, -21e-15])
+    assert q0 == pytest.approx(1e-15, rel=1e-9, abs=1e-24)
+    assert excess == pytest.approx([39e-15, -21e-15], rel=1e-9, abs=1e-24)
     with pytest.raises(fit.FitError):
         fit.wake_excess(cycles, 3, 3)
     with pytest.raises(fit.FitError):
