@@ -148,7 +148,7 @@ def curves(run, name):
         folder = run_folder(run, "model", corner)
 
         def sweep(file):
-            return [(r[0], r[1]) for r in fit.read_rows(os.path.join(folder, file), 2)]
+            return [(r[0], r[1]) for r in fit.read_rows(os.path.join(folder, "static", file), 2)]
 
         transistor = fit.mismatch_curve(fit.static_currents(sweep("static_up_fine.dat"), sweep("static_dn_fine.dat")))
         charges = [(v, d * 1e-9, q) for v, d, q in fit.read_rows(os.path.join(folder, "charges_icarus.dat"), 3)]
