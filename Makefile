@@ -15,10 +15,9 @@ sim:
 	signoff sim $(CONFIG) top --corner typical
 	signoff sim $(CONFIG) power --corner typical
 
-# the model bench with its whole step table at the typical corner; the fitted table stays
-# in build/model
+# the model bench at the typical corner; its fitted table stays in build/model
 model: layout
-	signoff sim $(RECORDS) model_full --corner typical --out build/model -j 1
+	signoff sim $(CONFIG) model --corner typical --out build/model -j 1
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -227,6 +227,21 @@ CI over its time aim
    3 us limit, and the drawn blocks are signed off beside the whole circuit.
    The next CI run took 1552 s.
 
+CI over its time aim again
+   The first whole CI run with the model comparison (commit 3a00935) took
+   53.6 min on 8 cores and 16,900 CPU s, against an aim of 30 minutes, while
+   a record run outside CI took two to three cores. Causes: the row enable
+   runs twice as many cases since the 20 ns EN edges at the pin (its runs
+   took 5,500 s in all), the model bench runs about 150 whole-circuit cycles
+   a corner against 30 before, at three corners and twice more for its
+   planted faults, signoff starts the command benches after the decks, and a
+   separate pull bench ran alone for ten minutes at the end. Fix: the pull
+   comparison runs inside the model bench at typical, the lag fit was
+   dropped, and the unit tests run beside the sign-off. The run of 90fb3e3
+   took 40.5 min and 16,800 CPU s, with the planted faults in the last
+   9 min. The aim is not met. The step runs every 0.2 V that model_gain
+   needs and the doubled enable cases are what would have to become cheaper.
+
 Leakage set by the node shunts
    At the slow corner the current into OUT of the first leak runs scaled
    exactly with the inverse of the 1 TOhm node shunt: the shunts on N1 and
@@ -432,6 +447,20 @@ Scatter of the in-phase charge in the step runs
    (slow, 1.6 V) and 0.27 % (fast). At slow and 1.6 V the long steps' charge
    curves between 1.5 V and 1.7 V by about 0.09 fC, which is the model's
    own interpolation error, not scatter.
+
+Model record unfinished
+   The first ``make model-record`` stopped at signoff's 30-minute limit for a
+   command while CI ran beside it. With two hours allowed (``minutes`` of
+   the model_full bench), its three corners were started beside the last CI
+   run and stopped unfinished, to leave the cores to that run, so
+   doc/model_record.rst does not exist yet. The whole model bench (--full)
+   has therefore not been run to the end.
+
+Attempts written into the row
+   The three attempts at model_pull were written as text into the row's
+   ``out_of_reach`` list, which signoff reads as the names of record files,
+   so the last CI run reported an error under the pending row. Fix: the
+   list was dropped; the attempts stay in this file.
 
 Test tolerances in coulombs
    A test of the step run passed with a wrong expected Q0, because

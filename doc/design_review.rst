@@ -434,7 +434,9 @@ specification failed.
        The static figures take the model's currents from steps beyond the
        table. The transistors' asymmetry is printed by the slope bench.
      - project rows model_gain, model_gain_typical and model_step_charge at
-       every corner; stretch row asymmetry; make model-record
+       every corner (CI run of 5bf9cb0: 0.32 % and 0.064 fC at typical,
+       0.44 % and 0.086 fC at slow, the worst); stretch row asymmetry
+       (2.14 %, typical, 2.3 V); make model-record, not yet run to the end
    * - M2
      - Near lock the transistors' incremental gain was 20.5 uA to 20.9 uA
        against the model's 19.72 uA, and the pull at 10 % frequency error
@@ -444,8 +446,10 @@ specification failed.
        window for each input fitted by a bisection of transistor runs, and
        a lag of the replica node while OUT ramps (the FB-slow error, which
        the blind window does not explain).
-     - project rows model_gain (50 ps steps) and model_pull (typical);
-       make model-record at slow and fast
+     - project rows model_gain (50 ps steps) and model_pull (typical,
+       unmet at 5.31 % in the CI run of 5bf9cb0: 10.24 uA against 10.82 uA
+       with FB slow, 9.90 uA against 9.79 uA with FB fast); make
+       model-record at slow and fast, not yet run to the end
    * - M3
      - The model gave full matched current at once after EN rose, held its
        0.5 V values below the table, and had no term for the charge after
@@ -454,7 +458,8 @@ specification failed.
      - A wake table played back for the first 30 pairs after EN, and the
        static table from 0 V to VDD. The datasheet's model section states
        what the model leaves out.
-     - make model-record (wake at 1.1 V and 1.9 V against the transistors)
+     - make model-record (wake at 1.1 V and 1.9 V against the transistors),
+       not yet run to the end
    * - M4
      - The enable bench drove EN through the inverter driver, which squares
        a slow edge. With 20 ns edges at the pin the change across the toggle
@@ -576,7 +581,8 @@ filter.
        1 %, which it misses (the transistors' 50 ps charge moves by about
        0.05 fC between neighbouring rows). The whole table of make
        model-record is compared at step sizes between its own.
-     - stretch row model_short_gain; make model-record
+     - stretch row model_short_gain; make model-record, not yet run to the
+       end
    * - L6
      - The static figures, taken from steps of 2 ns and 3 ns beyond the
        table, compare the static table with itself and cannot fail on the

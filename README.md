@@ -27,30 +27,36 @@ needlepump is a tri-state phase-frequency detector and differential charge pump 
 
 ## Results
 
-Figures from the CI run of commit d3fc97b (`.ci/run` in a clean clone, 2026-12-20), taken from the run's spec/table.md. All three configurations ended `SIGNOFF PASS`, and signoff/pending is empty. core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every transistor row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. Model rows are of the SystemVerilog model with tables fitted from the extracted blocks at the same corner.
+Figures from the CI run of commit 5bf9cb0 (`.ci/run` in a clean clone beside ../shared, 2026-12-20), taken from the run's spec/table.md and spec/values.csv. signoff/op1.toml and signoff/core.toml ended `SIGNOFF PASS`, and signoff/needlepump.toml ended `SIGNOFF OPEN`: every row is met but model_pull, which is listed in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst, Pull with FB slow, three attempts). core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every transistor row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. Model rows are of the SystemVerilog model with tables fitted from the extracted blocks at the same corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | function_typical: pull toward the faster clock, FB 46/51 and 56/51 of REF | at least 9 uA | 9.79 uA | typical | 9.79 | met, extracted |
 | function: the same at every corner | at least 9 uA | 9.75 uA | slow | 9.75 to 9.84 | met, extracted |
-| startup: EN rising to OUT at 0.7 V from 0 V | at most 3 us | 1.59 us | slow | 1.36 to 1.59 | met, extracted |
+| startup: EN rising to OUT at 0.7 V from 0 V | at most 3 us | 1.59 us | slow | 1.37 to 1.59 | met, extracted |
 | startup_mc: the same, 10 mismatch samples | at most 3 us | 1.52 us | typical, sample 2 | 1.48 to 1.52 | met, extracted |
 | mismatch: worst \|Iup-Idn\|/Icp, 0.7 V to 2.3 V | at most 2 % | 0.00011 % | typical | 0.00007 to 0.00011 | met, extracted |
 | mismatch_mc: signed at 1.5 V, mean -/+ 3 sigma of 30 samples | -4 % to 4 % | -2.76 % | typical | -2.76 to 2.75 | met, extracted |
 | charge: net charge per cycle in phase, 0.7, 1.5, 2.3 V | -10 fC to 10 fC | 1.18 fC | typical, 2.3 V | -0.83 to 1.18 | met, extracted |
 | gain: charge-versus-phase slope, worse sign, 0.7, 1.5, 2.3 V | 18 uA to 22 uA | 19.45 uA | fast, 2.3 V | 19.45 to 19.77 | met, extracted |
-| pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.6 deg | fast, 1.9 V | 62.6 to 97.2 | met, extracted |
+| pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.3 deg | fast, 1.9 V | 62.3 to 97.0 | met, extracted |
 | pm_op2: dummy buffer, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 61.8 deg | fast, 0.7 V | 61.8 to 79.0 | met, extracted |
 | power: supply power, 50 MHz in phase | at most 1.1 mW | 0.81 mW | typical | 0.81 | met, extracted |
-| model_agreement: model against extracted mismatch curve, 0.7 V to 2.3 V | at most 0.5 pp | 0.000077 pp | typical | 0.000024 to 0.000077 | met, model |
-| spo (stretch): static phase offset of the model's lock transient | none | 10.7 ps | typical | 0.09 to 16.2 | measured, model |
+| model_agreement: model against extracted mismatch curve, 0.7 V to 2.3 V | at most 0.5 pp | 9.1e-06 pp | fast | 8.2e-07 to 9.1e-06 | met, model |
+| spo (stretch): static phase offset of the model's lock transient | none | 8.93 ps | typical | 0.249 to 14.9 | measured, model |
 | mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00011 % | typical | 0.00007 to 0.00011 | met without mismatch samples, extracted |
 | mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.00086 % | fast | 0.00018 to 0.00086 | met without mismatch samples, extracted |
-| enable (project's own): change of OUT across an EN toggle, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.94 mV | fast, 0.7 V | -0.94 to 0.13 | met, extracted |
-| model_mismatch (project's own): the model's worst mismatch, 0.7 V to 2.3 V | at most 2 % | 0.000071 % | fast | 0.000057 to 0.000071 | met, model |
-| model_mismatch_typical (project's own): the same at typical alone | at most 2 % | 0.000059 % | typical | 0.000059 | met, model |
+| enable (project's own): change of OUT across an EN toggle, EN through the driver and with 20 ns edges at the pin, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.97 mV | fast, driver, 0.7 V | -0.97 to 0.79 | met, extracted |
+| model_mismatch (project's own): the model's worst mismatch, 0.7 V to 2.3 V | at most 2 % | 7.1e-05 % | fast | 5.8e-05 to 7.1e-05 | met, model |
+| model_mismatch_typical (project's own): the same at typical alone | at most 2 % | 5.9e-05 % | typical | 5.9e-05 % | met, model |
+| model_gain (project's own): slope of each sign against the transistors' at 0.8, 1.6, 2.2 V, in % of 20 uA | at most 0.5 % | 0.441 % | slow | 0.27 to 0.441 | met, model against extracted |
+| model_gain_typical (project's own): the same at typical alone | at most 0.5 % | 0.321 % | typical | 0.321 % | met, model against extracted |
+| model_step_charge (project's own): excess charge of one step against the transistors' | at most 0.2 fC | 0.0861 fC | slow | 0.0521 to 0.0861 | met, model against extracted |
+| model_pull (project's own): pull at 10 % frequency error against the transistors', worse sign | at most 2 % | 5.31 % | typical | 5.31 % | unmet, pending, model against extracted |
+| model_short_gain (stretch): gain of each 50 ps step against the transistors' | at most 1 % | 5.15 % | typical | 3.96 to 5.15 | missed, model against extracted |
+| asymmetry (stretch): transistors' two slopes apart, in % of 20 uA | at most 0.5 % | 2.14 % | typical, 2.3 V | 0.52 to 2.14 | missed, extracted |
 
-Since that run the row enable also runs with 20 ns EN edges straight at the pin (en_pin=1). At commit 1f593e9 (`signoff sim signoff/needlepump.toml enable` at each corner, extracted) those cases read -0.79 mV to 0.79 mV, and the row's worst was -0.97 mV (fast, 0.7 V, through the driver), met. The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical exists so that the planted fault of the model's path reruns one model bench rather than three. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, and the figures that no row holds.
+The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical and model_gain_typical exist so that the planted faults of the model's path rerun one model bench rather than three. The static model rows take the model's currents from steps beyond its step table, where its static current table carries the pulse, so they hold that table's interpolation; the step table is held by model_gain and model_step_charge. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, the model's comparison and the figures that no row holds.
 
 ### Drawn blocks
 
@@ -59,7 +65,7 @@ Since that run the row enable also runs with 20 ns EN edges straight at the pin 
 | op1 | 4475 um2 | 319.1 fF | passed | open-loop DC gain at 1.5 V, loaded as in core, at least 70 dB | 76.9 dB (fast) |
 | core | 36956 um2 | 900 fF | passed | replica against main copies of source and sink at 1.5 V, at most 0.5 % | 0.0010 % (fast) |
 
-op1's line is from `signoff run signoff/op1.toml` at commit d21851e (SIGNOFF PASS), after a dummy finger was added at each end of its matched rows. With that extraction the whole circuit was run at typical for the rows mismatch, mismatch_mc, stability and charge at 1.5 V (doc/design_review.rst, M6), and the whole CI has not been run on it yet.
+The areas are from the CI run above, which also ran each block's own row. op1 has a dummy finger at each end of its matched rows since commit d21851e, and its wiring capacitance (319.1 fF) is from `signoff run signoff/op1.toml` at that commit.
 
 Planted faults, each a patch under tests/faults/ that signoff applies to a copy, were all caught in that run:
 
@@ -68,8 +74,9 @@ Planted faults, each a patch under tests/faults/ that signoff applies to a copy,
 | op1_layout_swap.patch | gate taps of two input-pair fingers exchanged in layout/op1.tcl | lvs of op1 |
 | core_layout_replica_drain.patch | one replica-sink finger tapped to the main sink's node in layout/core.tcl | lvs of core |
 | core_circuit_replica_width.patch | replica sink written at a quarter of its width in netlist/core.spice | lvs of core |
-| op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch (183 % to 189 %) |
+| op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch (188.8 % at fast) |
 | core_replica_source_length.patch | replica source entered and drawn at 2 um instead of 2.5 um, which lvs matches | row model_mismatch_typical (24.8 %) |
+| model_step_row.patch | the model's step table read from the lower row of each voltage interval at both ends of its interpolation in model/needlepump.sv | row model_gain_typical (1.10 %) |
 
 ![core layout](doc/core_layout.png)
 
@@ -109,17 +116,17 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
-| `make model` | the model bench with its whole step table and the wake at the typical corner: block runs, the fit, the model in Icarus and Verilator, and its figures; the fitted table is left in build/model/spec/model_full/typical/tables.txt |
+| `make model` | the model bench at the typical corner, as CI runs it: block runs, the fit, the model in Icarus and Verilator, the comparison with the transistors, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt |
 | `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
 | `make test` | everything CI runs |
 | `make pvt` | outside CI: the rows mismatch, charge, gain, pm_op1 and pm_op2 at ss, 2.97 V, 100 C and ff, 3.63 V, -20 C, written up in doc/pvt_record.rst |
 | `make crossed` | outside CI: each block's shortest bench at the crossings of the supply, temperature and passive ranges, written up in doc/crossed_record.rst |
 | `make datasheet` | outside CI: the datasheet figures that no row holds, at the three corners, written up in doc/datasheet_record.rst |
-| `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst |
+| `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst (started once and stopped before it finished, so that record does not exist yet) |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`. The CI run above took 1153 s of wall time on 8 cores (19.2 minutes, against an aim of 30 minutes). After a change to how the fit and the records read their files, CI was run again on a clean clone of f4257fb: green in 1194 s, with every configuration at `SIGNOFF PASS`, both planted faults of the whole circuit caught, and a spec/values.csv from which doc/figures.py writes the same electrical table.
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`, which runs the unit tests beside the three sign-off runs. The CI run of 90fb3e3 took 40.5 minutes of wall time on 8 cores (16,800 CPU s), against an aim of 30 minutes, which is not met: the spec step of the whole circuit took 31 minutes and its planted faults the last 9. Commit 5bf9cb0 changes only how the model bench combines the same transistor runs; its CI run, whose figures are quoted above, ended green in 54.0 minutes while the runs of `make model-record` took part of the machine (they were stopped unfinished). The commits after it change the documents, return `make model` to the model bench of CI, and drop the model_pull row's out_of_reach entries, which signoff read as file names and reported as an error under the pending row; no whole CI run was made after them. doc/design_notes.rst (CI over its time aim again) gives the causes.
 
 ## Behavioural model
 
@@ -128,11 +135,11 @@ model/needlepump.sv is a real-number SystemVerilog model of the PFD and pump for
 ```
 make model
 iverilog -g2012 -s loop -o build/loop.vvp model/needlepump.sv model/loop.sv
-vvp -n build/loop.vvp +tables=build/model/spec/model_full/typical/tables.txt
+vvp -n build/loop.vvp +tables=build/model/spec/model/typical/tables.txt
 ```
 
 runs the behavioural PLL of model/loop.sv (ideal VCO and divider, the bench's loop filter) for 2000 reference cycles and prints its static phase offset and lock time.
 
 ## Documents
 
-doc/datasheet.rst is the reference manual: the design as built, pins, operating conditions, the electrical table of every row over the corners, curves, layout and the model. doc/design_notes.rst records each design failure with its cause and fix, and how the datasheet figures that no row holds are measured. doc/design_review.rst holds the findings of the reviews, with the row or run that covers each. doc/pvt_record.rst, doc/crossed_record.rst, doc/datasheet_record.rst and doc/model_record.rst are generated by bench/record.py from the runs outside CI, and quote signoff's own table and values of each run with its command, times and exit status.
+doc/datasheet.rst is the reference manual: the design as built, pins, operating conditions, the electrical table of every row over the corners, curves, layout and the model. doc/design_notes.rst records each design failure with its cause and fix, and how the datasheet figures that no row holds are measured. doc/design_review.rst holds the findings of the reviews, with the row or run that covers each. doc/pvt_record.rst, doc/crossed_record.rst and doc/datasheet_record.rst are generated by bench/record.py from the runs outside CI, and quote signoff's own table and values of each run with its command, times and exit status.
