@@ -781,7 +781,7 @@ A filter integrates iout over each interval between changes, and adds the
 change of qimpulse as a step of charge. Run it with the table as a plusarg::
 
     make model
-    iverilog -g2012 -s loop -o loop.vvp model/needlepump.sv model/loop.sv
+    iverilog -g2012 -I model -s loop -o loop.vvp model/needlepump.sv model/loop.sv
     vvp -n loop.vvp +tables=build/model/spec/model/typical/tables.txt
 
 ``make model`` runs the model bench at the typical corner, as CI does, and

@@ -14,7 +14,7 @@ FAULT = re.compile(r"^\s*(FATAL|ERROR|VVP ERROR|%Fatal|%Error|\[\d+\] %Fatal|\[\
 
 # delays computed at run time need --sched-zero-delay, without which Verilator
 # stops on its ZERODLY warning
-VERILATOR_FLAGS = ["--binary", "--timing", "--sched-zero-delay", "-j", "1"]
+VERILATOR_FLAGS = ["--binary", "--timing", "--sched-zero-delay", "-j", "1", "-I" + MODEL]
 
 
 class SimulatorError(RuntimeError):
@@ -74,7 +74,7 @@ def run_icarus(workdir, sources, top, args=None, timeout=None):
     os.makedirs(workdir, exist_ok=True)
     image = os.path.join(os.path.abspath(workdir), top + ".vvp")
 
-    compile_command = ([iverilog, "-g2012", "-s", top, "-o", image]
+    compile_command = ([iverilog, "-g2012", "-I", MODEL, "-s", top, "-o", image]
                        + [os.path.abspath(path) for path in sources])
     _, log = _call(compile_command, workdir, timeout, "iverilog")
     _show_warnings(log)

@@ -126,7 +126,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst (started once and stopped before it finished, so that record does not exist yet) |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`, which runs the unit tests beside the three sign-off runs. The CI run of 90fb3e3 took 40.5 minutes of wall time on 8 cores (16,800 CPU s), against an aim of 30 minutes, which is not met: the spec step of the whole circuit took 31 minutes and its planted faults the last 9. Commit 5bf9cb0 changes only how the model bench combines the same transistor runs; its CI run, whose figures are quoted above, ended green in 54.0 minutes while the runs of `make model-record` took part of the machine (they were stopped unfinished). The commits after it change the documents, return `make model` to the model bench of CI, and drop the model_pull row's out_of_reach entries, which signoff read as file names and reported as an error under the pending row; no whole CI run was made after them. doc/design_notes.rst (CI over its time aim again) gives the causes.
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`, which runs the unit tests beside the three sign-off runs. The CI run of 90fb3e3 took 40.5 minutes of wall time on 8 cores (16,800 CPU s), against an aim of 30 minutes, which is not met: the spec step of the whole circuit took 31 minutes and its planted faults the last 9. Commit 5bf9cb0 changes only how the model bench combines the same transistor runs; its CI run, whose figures are quoted above, ended green in 54.0 minutes while the runs of `make model-record` took part of the machine (they were stopped unfinished). The commits after it change the documents, return `make model` to the model bench of CI, drop the model_pull row's out_of_reach entries, which signoff read as file names and reported as an error under the pending row, and move the loop filter that model/loop.sv and model/pull_tb.sv both wrote out into model/filter.svh (the model tests passed in both simulators after it); no whole CI run was made after them. doc/design_notes.rst (CI over its time aim again) gives the causes.
 
 ## Behavioural model
 
@@ -134,7 +134,7 @@ model/needlepump.sv is a real-number SystemVerilog model of the PFD and pump for
 
 ```
 make model
-iverilog -g2012 -s loop -o build/loop.vvp model/needlepump.sv model/loop.sv
+iverilog -g2012 -I model -s loop -o build/loop.vvp model/needlepump.sv model/loop.sv
 vvp -n build/loop.vvp +tables=build/model/spec/model/typical/tables.txt
 ```
 
