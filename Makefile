@@ -11,7 +11,7 @@ PICTURES := $(patsubst build/layout/%.mag,doc/%_layout.png,$(LAYOUTS))
 .DELETE_ON_ERROR:
 
 # whole circuit at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) top --corner typical
 	signoff sim $(CONFIG) power --corner typical
 
@@ -79,7 +79,6 @@ CROSSED_AT := charge:vout=1.5
 # keeps pvt and crossed from running side by side. signoff empties a run folder before it
 # starts, so its command, output and exit status are kept beside the folder
 define record_runs
-@for mag in $(LAYOUTS); do [ -f $$mag ] || { echo "$$mag is missing; make layout builds it"; exit 1; }; done
 rm -rf $(1) && mkdir -p $(1)
 @git describe --always --dirty >$(1)/source 2>/dev/null || echo unknown >$(1)/source
 @for corner in $(2); do \
@@ -98,11 +97,11 @@ rm -rf $(1) && mkdir -p $(1)
 done
 endef
 
-pvt:
+pvt: layout
 	$(call record_runs,build/pvt,$(PVT_CORNERS),$(PVT_BENCHES))
 	$(PYTHON) bench/record.py pvt --runs build/pvt --corners "$(PVT_CORNERS)" --benches "$(PVT_BENCHES)" --out doc/pvt_record.rst
 
-crossed:
+crossed: layout
 	$(call record_runs,build/crossed,$(CROSSED_CORNERS),$(CROSSED_BENCHES),$(CROSSED_AT))
 	$(PYTHON) bench/record.py crossed --runs build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --out doc/crossed_record.rst
 
@@ -111,7 +110,7 @@ DATASHEET_BENCHES := dummy slew leak acquire
 DATASHEET_AT := leak:vout=0.7,1.5,2.3 acquire:vout=0.7,1.5,2.3
 
 .PHONY: datasheet
-datasheet:
+datasheet: layout
 	$(call record_runs,build/datasheet,$(DATASHEET_CORNERS),$(DATASHEET_BENCHES),$(DATASHEET_AT))
 	$(PYTHON) bench/record.py datasheet --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --benches "$(DATASHEET_BENCHES)" --out doc/datasheet_record.rst
 
@@ -120,7 +119,7 @@ datasheet:
 MODEL_CORNERS := typical slow fast
 
 .PHONY: model-record
-model-record:
+model-record: layout
 	$(call record_runs,build/model-record,$(MODEL_CORNERS),model_full)
 	$(PYTHON) bench/record.py model --runs build/model-record --corners "$(MODEL_CORNERS)" --benches model_full --out doc/model_record.rst
 

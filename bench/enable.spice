@@ -4,9 +4,9 @@ needlepump enable toggle in mid-operation, REF and FB in phase
 .include netlist/lf.spice
 .include bench/driver.spice
 
-* en falls between two ref edges after eight cycles, stays low for toff, and the run
+* en falls between two ref edges after three cycles, stays low for toff, and the run
 * ends trest after it rises
-.param per=20n t0=5n tfall={t0+8*per+10n} toff=0.5u trest=1u
+.param per=20n t0=5n tfall={t0+3*per+10n} toff=0.5u trest=1u
 .param trise={tfall+toff}
 
 vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
-.tran 1n {trise+trest}
+.tran 1n {trise+trest} 0 5n
 * en_pin is passed on here as well, because signoff looks for {en_pin} and .if takes no braces
 .csparam per={per} t0={t0} tfall={tfall} trise={trise} trest={trest} en_pin={en_pin}
 

@@ -23,13 +23,13 @@ xdut ref fb en ibias out vdd 0 needlepump
 xlf out 0 lf
 .ic v(out)=1.5 v(xlf.mid)=1.5
 
-* five cycles to settle, then ten
-.tran 1n {t0+15*per} 0 100p
+* three cycles to settle, then ten
+.tran 1n {t0+13*per} 0 1n
 
 .control
 set num_threads=1
 run
-let start = 5n + 5*20n - 5n
+let start = 5n + 3*20n - 5n
 let stop = start + 10*20n
 meas tran iavg avg i(vdd) from=$&start to=$&stop
 let vsupply = @vdd[dc]

@@ -4,10 +4,10 @@ needlepump charge per cycle against phase step, steps isolated by in-phase cycle
 .include netlist/lf.spice
 .include bench/driver.spice
 
-* first: cycle of the first step, after six cycles to settle and two in-phase reference cycles
+* first: cycle of the first step, after two cycles to settle and two in-phase reference cycles
 * gap: in-phase cycles after each step, which catch its tail and keep it out of the next
 * step. at slow and 2.3 v a third cycle would move the slope by a further 0.13 %
-.param per=20n t0=5n first=8 gap=2
+.param per=20n t0=5n first=4 gap=2
 .param span={(1+gap)*per}
 
 vdd vdd 0 {vdd}
@@ -45,10 +45,12 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
-* charge integrals, tolerance as in the charge bench
-.option reltol=1e-5
+* charge integrals: the charge tolerance, not the relative one, sets the error of the small
+* switch-node charges, which at the default chgtol of 10 fc scatter each step by a few
+* hundredths of a femtocoulomb
+.option reltol=1e-4 chgtol=1e-15
 
-.tran 1n {t0+first*per+8*span} 0 50p
+.tran 1n {t0+first*per+8*span} 0 2n
 .csparam per={per} t0={t0} first={first} span={span}
 
 .control

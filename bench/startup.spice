@@ -27,12 +27,13 @@ xdut ref fb en ibias out vdd 0 needlepump
 xlf out 0 lf
 .ic v(out)=0 v(xlf.mid)=0
 
-* the run ends 3.15 us after EN rises, just past the 3 us limit, so a slower start
-* leaves no crossing to measure and voids the run
-.tran 1n 3.2u 0 500p
+* the run stops once OUT is past 0.7 v, and otherwise ends 3.15 us after EN rises, just
+* past the 3 us limit, so that a slower start leaves no crossing to measure and voids the run
+.tran 1n 3.2u 0 2n
 
 .control
 set num_threads=1
+stop when v(out) > 0.75
 run
 let half = @vdd[dc]/2
 meas tran ten when v(en)=$&half rise=1

@@ -31,7 +31,7 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)=1.5 v(lfin)=1.5 v(xlf.mid)=1.5
 
-.tran 1n {t2+68*perfast} 0 200p
+.tran 1n {t2+68*perfast} 0 1n
 
 .control
 set num_threads=1

@@ -5,7 +5,9 @@ Icarus and in Verilator, and its comparison with transistor runs that the fit di
 It prints the static figures (agreement_pp, worst_pct), the step comparison (gain_pct,
 step_fc), the loop figures (spo_ps, lock_us) and, at the typical corner, the pull
 comparison (pull_pct). --full fits the whole step table, compares it more widely, runs
-the pull at every corner and fits and compares the wake after EN."""
+the pull at every corner and fits and compares the wake after EN. Two short parts serve
+the planted faults: --static runs only what the static figures need, and --between V
+fits the two rows of the step table around V and compares the model there."""
 
 import argparse
 import concurrent.futures
@@ -85,8 +87,18 @@ WAKE_SETTLED = 8
 # at typical alone
 PULL_CORNERS = ["typical"]
 
+# the short parts fit their in-phase charge and reset pulse from long steps at the ends
+# of the range, and leave the blind windows out, because no edge of the charge testbench
+# comes within them
+STATIC_FIT_V = [0.7, 2.3]
+STATIC_FIT_STEPS = [-1000e-12, 1000e-12]
+NO_BLIND = (0.0, 0.0)
+
 LOOP_CYCLES = 2000
-PARALLEL = 8
+
+# the bench runs at three corners side by side and beside signoff's own runs, so each
+# takes a third of the cores
+PARALLEL = max(1, min(8, len(os.sched_getaffinity(0)) // 3))
 
 # both simulators round time to 1 fs, which is 0.02 ac at 20 ua
 SIMULATOR_CHARGE_C = 1e-19
@@ -374,10 +386,23 @@ def compare_points(compare, steps):
     return [(voltage, delay) for voltage in compare for delay in [0.0] + list(steps)]
 
 
+def around(voltage):
+    """The two voltages of the fit's grid on either side of voltage, which must lie between them."""
+    below = [each for each in FIT_V if each < voltage - 1e-6]
+    above = [each for each in FIT_V if each > voltage + 1e-6]
+    if not below or not above:
+        raise BenchError(f"{voltage} V is not between two voltages of the fit, {FIT_V[0]} V to {FIT_V[-1]} V")
+    return [below[-1], above[0]]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true", help="the whole step table, the pull and the wake")
+    part = parser.add_mutually_exclusive_group()
+    part.add_argument("--full", action="store_true", help="the whole step table, the pull and the wake")
+    part.add_argument("--static", action="store_true", help="the static figures alone")
+    part.add_argument("--between", type=float, metavar="V", help="the step comparison at V alone")
     options = parser.parse_args()
+    short = options.static or options.between is not None
 
     folder = environment("SIGNOFF_DIR")
     corner = Corner(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
@@ -385,13 +410,18 @@ def main():
     fit_steps = sorted(FULL_FIT_STEPS if options.full else FIT_STEPS)
     compare_steps = sorted(FULL_COMPARE_STEPS if options.full else COMPARE_STEPS)
     compare_v = FULL_COMPARE_V if options.full else COMPARE_V
-    pull = options.full or environment("SIGNOFF_CORNER") in PULL_CORNERS
+    if options.static:
+        fit_v, fit_steps, compare_v = STATIC_FIT_V, STATIC_FIT_STEPS, []
+    elif options.between is not None:
+        fit_v, compare_v = around(options.between), [options.between]
+    pull = options.full or (not short and environment("SIGNOFF_CORNER") in PULL_CORNERS)
 
     # transistor runs, independent of each other, the longest first
     jobs = {"pull": corner.pull} if pull else {}
     jobs["static"] = corner.static
-    jobs["blind_ref"] = lambda: corner.blind("ref")
-    jobs["blind_fb"] = lambda: corner.blind("fb")
+    if not short:
+        jobs["blind_ref"] = lambda: corner.blind("ref")
+        jobs["blind_fb"] = lambda: corner.blind("fb")
     for voltage in fit_v:
         jobs[("fit", voltage)] = lambda voltage=voltage: corner.steps(voltage, fit_steps)
     for voltage in compare_v:
@@ -405,7 +435,7 @@ def main():
     wide, fine = results["static"]
     fitted = {voltage: results[("fit", voltage)] for voltage in fit_v}
     width = sum(run["width"] for run in fitted.values()) / len(fitted)
-    blind = (results["blind_ref"], results["blind_fb"])
+    blind = NO_BLIND if short else (results["blind_ref"], results["blind_fb"])
     in_phase = [(voltage, run["q0"]) for voltage, run in fitted.items()]
     steps, step_rows = fit.step_table({voltage: run["excess"] for voltage, run in fitted.items()})
     wake = []
@@ -417,45 +447,51 @@ def main():
     fit.write_tables(tables, width, blind, wide, in_phase, steps, step_rows, wake)
 
     print(f"reset_ns = {width * 1e9:.6g}")
-    print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
-    print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
+    if not short:
+        print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
+        print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
 
     simulators = ("icarus", "verilator")
     compare = {voltage: results[("compare", voltage)] for voltage in compare_v}
-    points = static_points() + compare_points(compare_v, compare_steps)
+    points = ([] if options.between is not None else static_points()) + compare_points(compare_v, compare_steps)
     transistor_curve = fit.mismatch_curve(fine)
     figures = {}
     charges = {}
     for simulator in simulators:
         charges[simulator] = model_charges(folder, simulator, tables, points)
-        currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
-                                      NEAR_STEP_S, FAR_STEP_S)
-        model_curve = fit.mismatch_curve(currents)
-        gain, step_charge, short_gain, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
-        figures[simulator] = {
-            "agreement_pp": fit.agreement_pp(model_curve, transistor_curve),
-            "worst_pct": fit.worst(model_curve),
-            "gain_pct": gain,
-            "step_fc": step_charge * 1e15,
-            "short_gain_pct": short_gain,
-            "q0_fc": in_phase_charge * 1e15,
-        }
-        figures[simulator].update(model_loop(folder, simulator, tables))
+        figures[simulator] = {}
+        if options.between is None:
+            currents = fit.model_currents([row for row in charges[simulator] if abs(row[1]) >= NEAR_STEP_S - 1e-15],
+                                          NEAR_STEP_S, FAR_STEP_S)
+            model_curve = fit.mismatch_curve(currents)
+            figures[simulator]["agreement_pp"] = fit.agreement_pp(model_curve, transistor_curve)
+            figures[simulator]["worst_pct"] = fit.worst(model_curve)
+        if compare:
+            gain, step_charge, short_gain, in_phase_charge = step_figures(charges[simulator], compare, compare_steps)
+            figures[simulator].update({"gain_pct": gain, "step_fc": step_charge * 1e15,
+                                       "short_gain_pct": short_gain, "q0_fc": in_phase_charge * 1e15})
+        if not short:
+            figures[simulator].update(model_loop(folder, simulator, tables))
     simulator_charge = fit.simulators_differ(charges["icarus"], charges["verilator"], SIMULATOR_CHARGE_C)
-    simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
-    if simulator_spo > SIMULATOR_SPO_PS:
-        raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
+    if not short:
+        simulator_spo = abs(figures["icarus"]["spo_ps"] - figures["verilator"]["spo_ps"])
+        if simulator_spo > SIMULATOR_SPO_PS:
+            raise BenchError(f"Icarus and Verilator differ by {simulator_spo:.3g} ps in static phase offset")
 
     both = figures.values()
     for name in ("agreement_pp", "worst_pct", "gain_pct", "step_fc", "short_gain_pct", "q0_fc"):
-        print(f"{name} = {max(each[name] for each in both):.6g}")
-    print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
-    print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
-    print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
+        if name in figures["icarus"]:
+            print(f"{name} = {max(each[name] for each in both):.6g}")
+    if not short:
+        print(f"spo_ps = {figures['icarus']['spo_ps']:.6g}")
+        print(f"lock_us = {figures['icarus']['lock_us']:.6g}")
+    if options.between is None:
+        print(f"transistor_worst_pct = {fit.worst(transistor_curve):.6g}")
     print(f"simulators_fc = {simulator_charge * 1e15:.6g}")
-    cycle_seconds = corner.seconds["steps_1.50"] / fitted[1.5]["cycles"]
-    for simulator in simulators:
-        print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
+    if not short:
+        cycle_seconds = corner.seconds["steps_1.50"] / fitted[1.5]["cycles"]
+        for simulator in simulators:
+            print(f"speed_{simulator} = {cycle_seconds / figures[simulator]['seconds_per_cycle']:.6g}")
 
     if pull:
         transistors = results["pull"]
