@@ -30,7 +30,7 @@ xlf lfin 0 lf
 .option reltol=1e-4
 
 * three cycles to settle, then four whole cycles
-.tran 1n {t0+7*per} 0 2n
+.tran 1n {t0+7*per} 0 200p
 
 .control
 set num_threads=1

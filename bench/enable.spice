@@ -38,7 +38,10 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
-.tran 1n {trise+trest} 0 5n
+* twice the default truncation tolerance moves the change across the toggle by under
+* 0.01 mv. a step limit above 1 ns stops some runs at a clock edge with "timestep too small"
+.option trtol=14
+.tran 1n {trise+trest}
 * en_pin is passed on here as well, because signoff looks for {en_pin} and .if takes no braces
 .csparam per={per} t0={t0} tfall={tfall} trise={trise} trest={trest} en_pin={en_pin}
 

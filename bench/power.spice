@@ -24,7 +24,7 @@ xlf out 0 lf
 .ic v(out)=1.5 v(xlf.mid)=1.5
 
 * three cycles to settle, then ten
-.tran 1n {t0+13*per} 0 1n
+.tran 1n {t0+13*per} 0 200p
 
 .control
 set num_threads=1

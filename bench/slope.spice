@@ -47,10 +47,11 @@ xlf lfin 0 lf
 
 * charge integrals: the charge tolerance, not the relative one, sets the error of the small
 * switch-node charges, which at the default chgtol of 10 fc scatter each step by a few
-* hundredths of a femtocoulomb
+* hundredths of a femtocoulomb. the step limit stays at 200 ps, because at 1 ns a step
+* run of the model bench stopped at a clock edge with "timestep too small"
 .option reltol=1e-4 chgtol=1e-15
 
-.tran 1n {t0+first*per+8*span} 0 2n
+.tran 1n {t0+first*per+8*span} 0 200p
 .csparam per={per} t0={t0} first={first} span={span}
 
 .control

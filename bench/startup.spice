@@ -29,11 +29,14 @@ xlf out 0 lf
 
 * the run stops once OUT is past 0.7 v, and otherwise ends 3.15 us after EN rises, just
 * past the 3 us limit, so that a slower start leaves no crossing to measure and voids the run
-.tran 1n 3.2u 0 2n
+* twice the default truncation tolerance moves the rise by under 1 ns. with a 2 ns step
+* limit one run of ten stopped at a clock edge with "timestep too small"
+.option trtol=14
+.tran 1n 3.2u 0 1n
 
 .control
 set num_threads=1
-stop when v(out) > 0.75
+stop when v(out) > 0.71
 run
 let half = @vdd[dc]/2
 meas tran ten when v(en)=$&half rise=1

@@ -31,6 +31,9 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)=1.5 v(lfin)=1.5 v(xlf.mid)=1.5
 
+* twice the default truncation tolerance and a 1 ns step limit move the pull by under
+* 0.02 ua against 200 ps and the default
+.option trtol=14
 .tran 1n {t2+68*perfast} 0 1n
 
 .control

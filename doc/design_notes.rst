@@ -448,6 +448,41 @@ Scatter of the in-phase charge in the step runs
    curves between 1.5 V and 1.7 V by about 0.09 fC, which is the model's
    own interpolation error, not scatter.
 
+Pull with FB slow, three attempts
+   With the blind window taken as the reset pulse, the model's pull at 10 %
+   frequency error was +4.4 % (FB fast) and -5.4 % (FB slow) off the
+   transistors'. Attempt 1: a blind window for each input, fitted by a
+   bisection of transistor runs (0.79 ns for both at typical, with W at
+   0.47 ns). FB fast came to +1.1 % (9.90 uA against 9.79 uA), but FB slow
+   stayed at -5.3 % (10.24 uA against 10.81 uA, typical, ``signoff sim
+   signoff/needlepump.toml model_pull --corner typical``). A transistor run
+   of the first 340 ns of bench/top.spice showed the REF edge that comes
+   0.43 ns after FB lost in the transistors as in the model, so the window
+   is not the cause on that side. Cause: while OUT ramps, N1 lags OUT by up
+   to 29 mV and the source delivers up to 22.4 uA against its static
+   19.7 uA, the slewing error of the datasheet. Attempt 2: a follower state
+   that tracks OUT with 20 ns, and an extra source current of 93 uA/V times
+   OUT less the follower while UP is high, both read off that waveform. The
+   pulls came to -0.3 % and +1.4 %, but the step table, fitted on the same
+   filter, already holds the ramp of a step of its own, so a 1 ns step on
+   the filter gained 1.1 % (0.21 fC), and the follower, sampled at the PFD
+   events on the ripple of C2, turned the term negative while OUT climbed
+   steadily (design review L1, L2). Attempt 3: the same term with G and TAU
+   fitted from a transistor run with FB held 8 ns late, then 8 ns early, on
+   the filter. The fit chose 57.6 uA/V and 45 ns (pull -0.1 %), but its
+   residual hardly changes with TAU (6.29 fC at 45 ns, 6.42 fC at 70 ns,
+   7.76 fC at 20 ns) while the pull moves from -0.1 % to -3.0 % over that
+   range, and the double count of attempt 2 remains (L3). The term was
+   taken out. model_pull stays unmet at typical and is listed in
+   signoff/pending with its figure. A term driven by the mean slope of OUT
+   over whole reference cycles, fitted from two ramp rates at every corner,
+   would avoid both faults, but its two fit runs do not fit in the CI time
+   (L7).
+
+Run time of the step runs
+   A step run at the tolerance of the charge bench (reltol 1e-5, 50 ps
+   step limit) took about 7.5 s of CPU a reference cycle with the machine
+
 Model record unfinished
    The first ``make model-record`` stopped at signoff's 30-minute limit for a
    command while CI ran beside it. With two hours allowed (``minutes`` of

@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 MODEL = os.path.dirname(os.path.abspath(__file__))
@@ -53,9 +54,9 @@ def run_order(steps):
 
 # the charge of a long step moves by 0.5 fC between 1.3 V and 1.8 V, where op1 hands
 # over from one input pair to the other, and bends near both ends of the range, so the
-# table has a row every 0.2 V. CI compares a short table at three midpoints; make
-# model-record fits and compares the whole one
-FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
+# whole table has a row every 0.2 V. CI fits the rows on either side of its three
+# comparison voltages; make model-record fits and compares the whole table
+FULL_FIT_V = [round(0.7 + 0.2 * step, 6) for step in range(9)]
 COMPARE_V = [0.8, 1.6, 2.2]
 FIT_STEPS = [-1000e-12, -50e-12, 50e-12, 1000e-12]
 COMPARE_STEPS = FIT_STEPS
@@ -87,18 +88,56 @@ WAKE_SETTLED = 8
 # at typical alone
 PULL_CORNERS = ["typical"]
 
-# the short parts fit their in-phase charge and reset pulse from long steps at the ends
-# of the range, and leave the blind windows out, because no edge of the charge testbench
-# comes within them
-STATIC_FIT_V = [0.7, 2.3]
-STATIC_FIT_STEPS = [-1000e-12, 1000e-12]
+# the short parts sweep the static currents from 0.5 V up, and leave the blind windows
+# out, because no edge of the charge testbench comes within them. The static part takes
+# the in-phase charge and the reset pulse from in-phase runs at the ends of the range,
+# and its step table is the static currents times the step, which the static figures
+# take no part of
+STATIC_IN_PHASE_V = [0.7, 2.3]
+STATIC_STEP_S = 1e-9
 NO_BLIND = (0.0, 0.0)
 
 LOOP_CYCLES = 2000
 
-# the bench runs at three corners side by side and beside signoff's own runs, so each
-# takes a third of the cores
-PARALLEL = max(1, min(8, len(os.sched_getaffinity(0)) // 3))
+# the bench runs at three corners side by side and beside signoff's own runs. Each run
+# beyond its first waits for a core that nothing else is running on, because a machine
+# with more runs than cores spends more CPU time on each (about 1.3 times at eight runs
+# on eight cores, more beyond)
+CORES = len(os.sched_getaffinity(0))
+PARALLEL = max(1, min(8, CORES))
+WAIT_S = 2.0
+
+
+def runnable():
+    """Tasks running or ready to run on the machine, this one left out."""
+    try:
+        with open("/proc/loadavg") as handle:
+            return int(handle.read().split()[3].split("/")[0]) - 1
+    except (OSError, ValueError, IndexError):
+        return CORES
+
+
+class Slots:
+    """Lets a run start while a core is free, and one run always."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = 0
+
+    def take(self):
+        while True:
+            with self.lock:
+                if self.running == 0 or runnable() < CORES:
+                    self.running += 1
+                    return
+            time.sleep(WAIT_S)
+
+    def give(self):
+        with self.lock:
+            self.running -= 1
+
+
+SLOTS = Slots()
 
 # both simulators round time to 1 fs, which is 0.02 ac at 20 ua
 SIMULATOR_CHARGE_C = 1e-19
@@ -131,10 +170,14 @@ def ngspice(folder, deck, text):
     with open(os.path.join(folder, deck), "w") as handle:
         handle.write(text)
     log = os.path.join(folder, deck.replace(".spice", ".log"))
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
+    SLOTS.take()
+    try:
+        started = time.monotonic()
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        seconds = time.monotonic() - started
+    finally:
+        SLOTS.give()
     with open(log) as handle:
         output = handle.read()
     if result.returncode != 0 or "Error" in output or "error:" in output:
@@ -188,11 +231,12 @@ class Corner:
         self.seconds[name] = ngspice(folder, f"{template}", fill(template, values))
         return folder
 
-    def static(self):
+    def static(self, low=True):
+        """The static currents from vdd down to 0.5 V, and with low, on the ramp below it."""
         vdd = float(environment("SIGNOFF_VDD"))
-        ramps = {}
-        for state in ("up", "dn"):
-            lines = []
+        ramps = {"RAMP_UP": "", "RAMP_DN": ""}
+        for state in ("up", "dn") if low else ():
+            lines = ["tran 10n 16u"]
             for index, voltage in enumerate(RAMP_V):
                 lines.append(f"meas tran i{index} find i(vout) at={RAMP_START_S + voltage / RAMP_RATE:.6e}")
                 lines.append(f'echo "{voltage:.6f} $&i{index}" >> static_{state}_low.dat')
@@ -203,8 +247,10 @@ class Corner:
         def sweep(name):
             return sorted((row[0], row[1]) for row in fit.read_rows(os.path.join(folder, name), 2))
 
-        wide = fit.static_currents(sweep("static_up_low.dat") + sweep("static_up_high.dat"),
-                                   sweep("static_dn_low.dat") + sweep("static_dn_high.dat"))
+        up, down = sweep("static_up_high.dat"), sweep("static_dn_high.dat")
+        if low:
+            up, down = sweep("static_up_low.dat") + up, sweep("static_dn_low.dat") + down
+        wide = fit.static_currents(up, down)
         fine = fit.static_currents(sweep("static_up_fine.dat"), sweep("static_dn_fine.dat"))
         return wide, fine
 
@@ -388,10 +434,10 @@ def compare_points(compare, steps):
 
 def around(voltage):
     """The two voltages of the fit's grid on either side of voltage, which must lie between them."""
-    below = [each for each in FIT_V if each < voltage - 1e-6]
-    above = [each for each in FIT_V if each > voltage + 1e-6]
+    below = [each for each in FULL_FIT_V if each < voltage - 1e-6]
+    above = [each for each in FULL_FIT_V if each > voltage + 1e-6]
     if not below or not above:
-        raise BenchError(f"{voltage} V is not between two voltages of the fit, {FIT_V[0]} V to {FIT_V[-1]} V")
+        raise BenchError(f"{voltage} V is not between two rows of the table, {FULL_FIT_V[0]} V to {FULL_FIT_V[-1]} V")
     return [below[-1], above[0]]
 
 
@@ -406,19 +452,19 @@ def main():
 
     folder = environment("SIGNOFF_DIR")
     corner = Corner(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    fit_v = FIT_V
     fit_steps = sorted(FULL_FIT_STEPS if options.full else FIT_STEPS)
     compare_steps = sorted(FULL_COMPARE_STEPS if options.full else COMPARE_STEPS)
     compare_v = FULL_COMPARE_V if options.full else COMPARE_V
+    fit_v = FULL_FIT_V if options.full else sorted({row for voltage in compare_v for row in around(voltage)})
     if options.static:
-        fit_v, fit_steps, compare_v = STATIC_FIT_V, STATIC_FIT_STEPS, []
+        fit_v, fit_steps, compare_v = STATIC_IN_PHASE_V, [], []
     elif options.between is not None:
         fit_v, compare_v = around(options.between), [options.between]
     pull = options.full or (not short and environment("SIGNOFF_CORNER") in PULL_CORNERS)
 
     # transistor runs, independent of each other, the longest first
     jobs = {"pull": corner.pull} if pull else {}
-    jobs["static"] = corner.static
+    jobs["static"] = lambda: corner.static(low=not short)
     if not short:
         jobs["blind_ref"] = lambda: corner.blind("ref")
         jobs["blind_fb"] = lambda: corner.blind("fb")
@@ -437,7 +483,11 @@ def main():
     width = sum(run["width"] for run in fitted.values()) / len(fitted)
     blind = NO_BLIND if short else (results["blind_ref"], results["blind_fb"])
     in_phase = [(voltage, run["q0"]) for voltage, run in fitted.items()]
-    steps, step_rows = fit.step_table({voltage: run["excess"] for voltage, run in fitted.items()})
+    if options.static:
+        steps = [-STATIC_STEP_S, STATIC_STEP_S]
+        step_rows = [(voltage, [-down * STATIC_STEP_S, up * STATIC_STEP_S]) for voltage, up, down in wide]
+    else:
+        steps, step_rows = fit.step_table({voltage: run["excess"] for voltage, run in fitted.items()})
     wake = []
     if options.full:
         for voltage in WAKE_FIT_V:

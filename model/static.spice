@@ -34,7 +34,6 @@ let vsupply = @vdd[dc]
 * only the comparison uses
 dc vout @VDD@ 0.5 -@STEP@
 wrdata static_up_high.dat i(vout)
-tran 10n 16u
 @RAMP_UP@
 dc vout 0.5 2.5 0.05
 wrdata static_up_fine.dat i(vout)
@@ -45,7 +44,6 @@ alter @vdn[dc] = vsupply
 alter @vdnb[dc] = 0
 dc vout @VDD@ 0.5 -@STEP@
 wrdata static_dn_high.dat i(vout)
-tran 10n 16u
 @RAMP_DN@
 dc vout 0.5 2.5 0.05
 wrdata static_dn_fine.dat i(vout)

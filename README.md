@@ -102,10 +102,11 @@ The benches in bench/ are plain ngspice decks. Besides the benches of the specif
 
 ```
 python3 -m pip install pytest klayout
+make sim
 make test
 ```
 
-The first command installs the Python packages that the tests and the layout flow import (`.ci/run` does the same, and more, on a bare machine). The second runs everything that CI runs: the tests of the project's own measurement, fitting and model code, the layouts, and `signoff run` on every configuration in signoff/. Only a configuration whose last line is `SIGNOFF PASS` is signed off.
+The first command installs the Python packages that the tests and the layout flow import (`.ci/run` does the same, and more, on a bare machine). `make sim` is the main job: it builds the layouts of core and op1 and simulates the whole circuit at the typical corner, printing the pull toward the faster clock at 10 % frequency error and the supply power. `make test` runs everything that CI runs: the tests of the project's own measurement, fitting and model code, the layouts, and `signoff run` on every configuration in signoff/. Only a configuration whose last line is `SIGNOFF PASS` is signed off.
 
 ## Tools
 
@@ -115,7 +116,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
+| `make sim` | the layouts, then the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
 | `make model` | the model bench at the typical corner, as CI runs it: block runs, the fit, the model in Icarus and Verilator, the comparison with the transistors, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt |
 | `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
