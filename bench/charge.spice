@@ -29,13 +29,13 @@ xlf lfin 0 lf
 * second cycle on the charge per cycle holds within 0.01 fc
 .option reltol=1e-4
 
-* three cycles to settle, then four whole cycles
-.tran 1n {t0+7*per} 0 200p
+* two cycles to settle, then four whole cycles
+.tran 1n {t0+6*per} 0 200p
 
 .control
 set num_threads=1
 run
-let start = 5n + 3*20n - 5n
+let start = 5n + 2*20n - 5n
 let stop = start + 4*20n
 meas tran qsum integ i(vsense) from=$&start to=$&stop
 echo "charge_c $&qsum" > charge.dat

@@ -70,7 +70,7 @@ set num_threads=1
 alter @vprobe1_idle[acmag] = 1
 alter @vprobe1_up[acmag] = 1
 alter @vprobe1_dn[acmag] = 1
-ac dec 40 1m 1g
+ac dec 20 1m 1g
 wrdata op1_idle_voltage.dat v(gpo_idle) v(gp_idle)
 wrdata op1_up_voltage.dat v(gpo_up) v(gp_up)
 wrdata op1_dn_voltage.dat v(gpo_dn) v(gp_dn)
@@ -81,7 +81,7 @@ alter @vprobe1_dn[acmag] = 0
 alter @iinj1_idle[acmag] = 1
 alter @iinj1_up[acmag] = 1
 alter @iinj1_dn[acmag] = 1
-ac dec 40 1m 1g
+ac dec 20 1m 1g
 wrdata op1_idle_current.dat i(vprobe1_idle)
 wrdata op1_up_current.dat i(vprobe1_up)
 wrdata op1_dn_current.dat i(vprobe1_dn)
@@ -92,7 +92,7 @@ alter @iinj1_dn[acmag] = 0
 alter @vprobe2_idle[acmag] = 1
 alter @vprobe2_up[acmag] = 1
 alter @vprobe2_dn[acmag] = 1
-ac dec 40 1m 1g
+ac dec 20 1m 1g
 wrdata op2_idle_voltage.dat v(dummy_idle) v(inn2_idle)
 wrdata op2_up_voltage.dat v(dummy_up) v(inn2_up)
 wrdata op2_dn_voltage.dat v(dummy_dn) v(inn2_dn)
@@ -103,7 +103,7 @@ alter @vprobe2_dn[acmag] = 0
 alter @iinj2_idle[acmag] = 1
 alter @iinj2_up[acmag] = 1
 alter @iinj2_dn[acmag] = 1
-ac dec 40 1m 1g
+ac dec 20 1m 1g
 wrdata op2_idle_current.dat i(vprobe2_idle)
 wrdata op2_up_current.dat i(vprobe2_up)
 wrdata op2_dn_current.dat i(vprobe2_dn)

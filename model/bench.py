@@ -89,7 +89,9 @@ WAKE_SETTLED = 8
 PULL_CORNERS = ["typical"]
 
 # the short parts sweep the static currents from 0.5 V up, and leave the blind windows
-# out, because no edge of the charge testbench comes within them. The static part takes
+# out, because no edge of the charge testbench comes within them. CI searches the blind
+# windows only where it runs the pull, which is the one comparison that they act in;
+# in lock no edge comes within them either. The static part takes
 # the in-phase charge and the reset pulse from in-phase runs at the ends of the range,
 # and its step table is the static currents times the step, which the static figures
 # take no part of
@@ -465,7 +467,7 @@ def main():
     # transistor runs, independent of each other, the longest first
     jobs = {"pull": corner.pull} if pull else {}
     jobs["static"] = lambda: corner.static(low=not short)
-    if not short:
+    if pull:
         jobs["blind_ref"] = lambda: corner.blind("ref")
         jobs["blind_fb"] = lambda: corner.blind("fb")
     for voltage in fit_v:
@@ -481,7 +483,7 @@ def main():
     wide, fine = results["static"]
     fitted = {voltage: results[("fit", voltage)] for voltage in fit_v}
     width = sum(run["width"] for run in fitted.values()) / len(fitted)
-    blind = NO_BLIND if short else (results["blind_ref"], results["blind_fb"])
+    blind = (results["blind_ref"], results["blind_fb"]) if pull else NO_BLIND
     in_phase = [(voltage, run["q0"]) for voltage, run in fitted.items()]
     if options.static:
         steps = [-STATIC_STEP_S, STATIC_STEP_S]
@@ -497,7 +499,7 @@ def main():
     fit.write_tables(tables, width, blind, wide, in_phase, steps, step_rows, wake)
 
     print(f"reset_ns = {width * 1e9:.6g}")
-    if not short:
+    if pull:
         print(f"blind_ref_ns = {blind[0] * 1e9:.6g}")
         print(f"blind_fb_ns = {blind[1] * 1e9:.6g}")
 

@@ -27,8 +27,10 @@ xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
 * reltol 1e-4 and a 200 ps step limit move each cycle's charge by about 0.03 fc
-* against 1e-5 and 50 ps, alike in every cycle, at half the run time
-.option reltol=1e-4
+* against 1e-5 and 50 ps, alike in every cycle, at half the run time. twice the default
+* truncation tolerance leaves a step's excess within 0.06 fc of 1e-5 and 50 ps, as the
+* default does (typical and slow, 1.6 v and 2.2 v)
+.option reltol=1e-4 trtol=14
 
 .tran 1n @STOP@ 0 200p
 
