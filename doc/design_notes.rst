@@ -479,10 +479,6 @@ Pull with FB slow, three attempts
    would avoid both faults, but its two fit runs do not fit in the CI time
    (L7).
 
-Run time of the step runs
-   A step run at the tolerance of the charge bench (reltol 1e-5, 50 ps
-   step limit) took about 7.5 s of CPU a reference cycle with the machine
-
 Model record unfinished
    The first ``make model-record`` stopped at signoff's 30-minute limit for a
    command while CI ran beside it. With two hours allowed (``minutes`` of
