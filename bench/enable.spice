@@ -38,8 +38,10 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)={vout} v(lfin)={vout} v(xlf.mid)={vout}
 
-* twice the default truncation tolerance moves the change across the toggle by under
-* 0.01 mv. a step limit above 1 ns stops some runs at a clock edge with "timestep too small"
+* twice the default truncation tolerance, with en falling after three cycles, moved the
+* 18 figures by -0.03 mv to +0.11 mv against the default and eight cycles; a tolerance of
+* 20 moved them by up to 0.31 mv. a step limit above 1 ns stops some runs at a clock edge
+* with "timestep too small"
 .option trtol=14
 .tran 1n {trise+trest}
 * en_pin is passed on here as well, because signoff looks for {en_pin} and .if takes no braces

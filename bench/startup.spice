@@ -29,9 +29,10 @@ xlf out 0 lf
 
 * the run stops once OUT is past 0.7 v, and otherwise ends 3.15 us after EN rises, just
 * past the 3 us limit, so that a slower start leaves no crossing to measure and voids the run
-* twice the default truncation tolerance moves the rise by under 1 ns. with a 2 ns step
-* limit one run of ten stopped at a clock edge with "timestep too small"
-.option trtol=14
+* a truncation tolerance of 20, about three times the default, with a 1 ns step limit
+* moves the rise by under 1 ns against the default and 500 ps (typical and slow). with a
+* 2 ns step limit one run of ten stopped at a clock edge with "timestep too small"
+.option trtol=20
 .tran 1n 3.2u 0 1n
 
 .control

@@ -31,9 +31,9 @@ vsense out lfin 0
 xlf lfin 0 lf
 .ic v(out)=1.5 v(lfin)=1.5 v(xlf.mid)=1.5
 
-* twice the default truncation tolerance and a 1 ns step limit move the pull by under
-* 0.02 ua against 200 ps and the default
-.option trtol=14
+* a truncation tolerance of 20, about three times the default, and a 1 ns step limit
+* move the pull by under 0.01 ua against the default and 200 ps (typical and slow)
+.option trtol=20
 .tran 1n {t2+68*perfast} 0 1n
 
 .control

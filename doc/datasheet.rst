@@ -595,7 +595,9 @@ Fitting
 
 The model bench (model/bench.py) fits the tables at each corner from the
 extracted blocks, and runs its transistor runs as parallel ngspice processes
-of one thread each, at most eight at a time:
+of one thread each. Its first run starts at once and each further one only
+while the machine has a core that nothing else runs on, so that the bench
+never runs more processes than the machine has cores:
 
 .. list-table::
    :header-rows: 1
@@ -610,8 +612,10 @@ of one thread each, at most eight at a time:
        there, and the way up is the one that a loop rising from a discharged
        filter meets.
    * - W, Q0, dQ
-     - the whole circuit on the loop filter, one step run every 0.2 V from
-       0.7 V to 2.3 V: a cycle to settle and two in-phase reference cycles,
+     - the whole circuit on the loop filter, one step run at each row of the
+       table: in CI the rows on either side of each comparison voltage
+       (0.7, 0.9, 1.5, 1.7, 2.1 and 2.3 V), in ``make model-record`` every
+       0.2 V from 0.7 V to 2.3 V. Each run has a cycle to settle and two in-phase reference cycles,
        then steps of -50 ps and +50 ps, each with one cycle for its tail,
        and -1 ns and +1 ns, each after an in-phase reference cycle and with
        two cycles for its tail (20 ps to 1 ns of both signs in ``make
@@ -625,15 +629,19 @@ of one thread each, at most eight at a time:
        bends near both ends of the range.
    * - BREF, BFB
      - a bisection, to 46 ps, of the delay after a completed pair at which
-       an edge of the first input is taken again.
+       an edge of the first input is taken again. CI searches them at
+       typical alone, where it runs the pull, the one comparison in which
+       an edge comes within them; at slow and fast its tables hold 0 ns.
    * - w_k
      - ``make model-record`` only: the charge of the
        first 30 cycles after EN rises with REF and FB in phase, at 0.7 V,
        1.5 V and 2.3 V, less the settled charge of the same run.
 
-The step and wake runs use a relative tolerance of 1e-4 and a 200 ps step
-limit, which read each cycle's charge about 0.03 fC lower than the charge
-bench's 1e-5 and 50 ps, alike in every cycle.
+The step and wake runs use a relative tolerance of 1e-4, twice the default
+truncation tolerance (trtol 14) and a 200 ps step limit, which read each
+cycle's charge about 0.03 fC lower than reltol 1e-5 and 50 ps, alike in
+every cycle; a step's excess over the in-phase charge stays within 0.06 fC
+of those settings.
 
 Comparison with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -728,7 +736,10 @@ The model is 10152 to 11103 times faster than the transistor netlist per
 reference cycle in Icarus and 141550 to 414620 times in Verilator (a step run at
 1.5 V, model loading included, against the model's loop, over the three
 corners of the CI run). Verilator first builds each testbench, in about
-20 s.
+20 s of CPU, once for each set of sources: the build is kept in
+build/verilator/ under a name made from Verilator's version and settings,
+the top module and the contents of the sources and their includes, and every
+later bench or test with the same sources runs it.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~

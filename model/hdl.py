@@ -1,5 +1,8 @@
 """Compile and run SystemVerilog testbenches in Icarus Verilog and Verilator."""
 
+import fcntl
+import glob
+import hashlib
 import os
 import re
 import shutil
@@ -15,6 +18,11 @@ FAULT = re.compile(r"^\s*(FATAL|ERROR|VVP ERROR|%Fatal|%Error|\[\d+\] %Fatal|\[\
 # delays computed at run time need --sched-zero-delay, without which Verilator
 # stops on its ZERODLY warning
 VERILATOR_FLAGS = ["--binary", "--timing", "--sched-zero-delay", "-j", "1", "-I" + MODEL]
+
+# a Verilator build takes about 20 s of CPU, and the tables are read at run time, so
+# every bench and test that runs the same sources shares one build, kept under a name
+# made from everything that goes into it
+VERILATOR_BUILDS = os.path.join(os.path.dirname(MODEL), "build", "verilator")
 
 
 class SimulatorError(RuntimeError):
@@ -87,20 +95,44 @@ def run_icarus(workdir, sources, top, args=None, timeout=None):
     return stdout, seconds
 
 
+def _build_key(verilator, sources, top):
+    """A name for one build: Verilator's version and settings, the top module and the
+    contents of the sources and of every file that an `include can reach."""
+    digest = hashlib.sha256()
+    version = subprocess.run([verilator, "-V"], capture_output=True, text=True)
+    digest.update(version.stdout.encode())
+    digest.update(" ".join(VERILATOR_FLAGS[:-1] + [top]).encode())
+    sources = [os.path.abspath(path) for path in sources]
+    folders = sorted({MODEL} | {os.path.dirname(path) for path in sources})
+    includes = sorted(path for folder in folders for pattern in ("*.svh", "*.vh")
+                      for path in glob.glob(os.path.join(folder, pattern)))
+    for path in sources + includes:
+        with open(path, "rb") as handle:
+            digest.update(os.path.basename(path).encode() + b"\0" + handle.read() + b"\0")
+    return digest.hexdigest()[:20]
+
+
 def run_verilator(workdir, sources, top, args=None, timeout=None):
-    """Build and run one testbench, and return its stdout and the seconds of the run alone."""
+    """Build (or take the shared build of) one testbench and run it, and return its stdout
+    and the seconds of the run alone."""
     verilator = _tool("verilator")
     os.makedirs(workdir, exist_ok=True)
-    objects = os.path.join(os.path.abspath(workdir), "obj_" + top)
-
-    build_command = ([verilator] + VERILATOR_FLAGS
-                     + ["--Mdir", objects, "--top-module", top]
-                     + [os.path.abspath(path) for path in sources])
-    _, log = _call(build_command, workdir, timeout, "verilator")
-    _show_warnings(log)
+    build = os.path.join(VERILATOR_BUILDS, _build_key(verilator, sources, top))
+    os.makedirs(build, exist_ok=True)
+    objects = os.path.join(build, "obj_" + top)
     binary = os.path.join(objects, "V" + top)
-    if not os.path.isfile(binary):
-        raise SimulatorError("verilator built no %s\n%s" % (binary, log))
+
+    # one build at a time for each name; the others wait for it and take it
+    with open(os.path.join(build, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(binary):
+            build_command = ([verilator] + VERILATOR_FLAGS
+                             + ["--Mdir", objects, "--top-module", top]
+                             + [os.path.abspath(path) for path in sources])
+            _, log = _call(build_command, workdir, timeout, "verilator")
+            _show_warnings(log)
+            if not os.path.isfile(binary):
+                raise SimulatorError("verilator built no %s\n%s" % (binary, log))
 
     run_command = [binary] + plusargs(args)
     start = time.perf_counter()

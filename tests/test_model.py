@@ -572,6 +572,77 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
         hdl.run_verilator(str(tmp_path), CHARGE, "charge_tb")
 
 
+# a stand-in for verilator: -V prints a version, a build writes a testbench binary that
+# prints its name, and every build is counted in builds.log
+STAND_IN = """#!/bin/sh
+if [ "$1" = "-V" ]; then echo "Verilator stand-in 1.0"; exit 0; fi
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --Mdir) mdir="$2"; shift ;;
+    --top-module) top="$2"; shift ;;
+  esac
+  shift
+done
+echo build >> "$(dirname "$0")/builds.log"
+mkdir -p "$mdir"
+printf '#!/bin/sh\\necho ran %s\\n' "$top" > "$mdir/V$top"
+chmod +x "$mdir/V$top"
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "verilator"
+    script.write_text(STAND_IN)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools) + os.pathsep + os.environ["PATH"])
+    monkeypatch.setattr(hdl, "VERILATOR_BUILDS", str(tmp_path / "shared"))
+    return tools / "builds.log"
+
+
+def builds_counted(log):
+    return len(log.read_text().splitlines()) if log.exists() else 0
+
+
+def test_verilator_build_is_shared(stand_in, tmp_path):
+    first, _ = hdl.run_verilator(str(tmp_path / "a"), CHARGE, "charge_tb")
+    second, _ = hdl.run_verilator(str(tmp_path / "b"), CHARGE, "charge_tb")
+    assert first.strip() == second.strip() == "ran charge_tb"
+    assert builds_counted(stand_in) == 1
+    hdl.run_verilator(str(tmp_path / "c"), PULL, "pull_tb")
+    assert builds_counted(stand_in) == 2
+
+
+def test_verilator_build_follows_the_contents(stand_in, tmp_path):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    for path in CHARGE:
+        (copy / os.path.basename(path)).write_text(open(path).read())
+    sources = [str(copy / os.path.basename(path)) for path in CHARGE]
+    # the same contents elsewhere share the build
+    hdl.run_verilator(str(tmp_path / "a"), CHARGE, "charge_tb")
+    hdl.run_verilator(str(tmp_path / "b"), sources, "charge_tb")
+    assert builds_counted(stand_in) == 1
+    # a changed source, a changed include beside it, another top: a build each
+    (copy / "needlepump.sv").write_text(open(MODEL).read() + "\n// changed\n")
+    hdl.run_verilator(str(tmp_path / "c"), sources, "charge_tb")
+    assert builds_counted(stand_in) == 2
+    (copy / "extra.svh").write_text("// included\n")
+    hdl.run_verilator(str(tmp_path / "d"), sources, "charge_tb")
+    assert builds_counted(stand_in) == 3
+    hdl.run_verilator(str(tmp_path / "e"), sources, "charge_tb")
+    assert builds_counted(stand_in) == 3
+
+
+def test_verilator_build_without_binary_fails(stand_in, tmp_path):
+    script = stand_in.parent / "verilator"
+    script.write_text(STAND_IN.replace('chmod +x "$mdir/V$top"', 'rm "$mdir/V$top"'))
+    with pytest.raises(SimulatorError, match="built no"):
+        hdl.run_verilator(str(tmp_path / "a"), CHARGE, "charge_tb")
+
+
 def test_unknown_simulator_fails(tmp_path):
     with pytest.raises(SimulatorError, match="unknown simulator"):
         hdl.run("nosim", str(tmp_path), CHARGE, "charge_tb")
