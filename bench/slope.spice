@@ -47,9 +47,11 @@ xlf lfin 0 lf
 
 * charge integrals: the charge tolerance, not the relative one, sets the error of the small
 * switch-node charges, which at the default chgtol of 10 fc scatter each step by a few
-* hundredths of a femtocoulomb. the step limit stays at 200 ps, because at 1 ns a step
-* run of the model bench stopped at a clock edge with "timestep too small"
-.option reltol=1e-4 chgtol=1e-15
+* hundredths of a femtocoulomb. with chgtol 1e-15, reltol 3e-4 keeps every gain within
+* 0.042 ua of 1e-5 and 50 ps, and the worst corner's within 0.021 ua; 1e-3 moved it by
+* 0.087 ua. the step limit stays at 200 ps, because at 1 ns a step run of the model bench
+* stopped at a clock edge with "timestep too small", and 500 ps saved only 5 %
+.option reltol=3e-4 chgtol=1e-15
 
 .tran 1n {t0+first*per+8*span} 0 200p
 .csparam per={per} t0={t0} first={first} span={span}

@@ -597,7 +597,12 @@ The model bench (model/bench.py) fits the tables at each corner from the
 extracted blocks, and runs its transistor runs as parallel ngspice processes
 of one thread each. Its first run starts at once and each further one only
 while the machine has a core that nothing else runs on, so that the bench
-never runs more processes than the machine has cores:
+never runs more processes than the machine has cores. Each transistor run is
+kept in build/transistor-runs/ under a name made from ngspice's version, its
+start-up file and the deck with the contents of every file that it includes,
+down to the kit's models; a later bench or planted fault that needs the same
+run copies its files instead of running it again, so the short benches and
+a fault of the model alone rerun no transistors that the whole bench ran:
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,11 @@ fits the two rows of the step table around V and compares the model there."""
 
 import argparse
 import concurrent.futures
+import fcntl
+import functools
+import hashlib
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -167,10 +171,81 @@ def fill(template, values):
     return text
 
 
-def ngspice(folder, deck, text):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, deck), "w") as handle:
-        handle.write(text)
+# transistor runs are kept in build/transistor-runs/ and shared: the short benches and
+# the planted faults rerun decks that the whole bench has run already. A run is kept under
+# a name made from ngspice's version, its start-up file and the deck, with every file that
+# the deck includes, down to the kit's, taken by its contents, so that a changed netlist,
+# cell, header or model is a new run, while a fault of the model alone reruns no
+# transistors. Full-line comments are left out, and so are the paths of the files
+RUNS = os.path.join(ROOT, "build", "transistor-runs")
+# .include FILE, and .lib FILE SECTION; a .lib with one word opens a section of its file
+INCLUDE = re.compile(r"^(\s*\.(?:include|inc)\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*)$"
+                     r"|^(\s*\.lib\s+)(\"[^\"]*\"|'[^']*'|\S+)(\s+\S+.*)$", re.IGNORECASE)
+OSDI = re.compile(r"^\s*osdi\s+(\S+)\s*$", re.IGNORECASE)
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice cannot run: {error.strerror}")
+    return result.stdout
+
+
+def file_digest(path, seen):
+    """Digest of a file's contents, with its includes resolved in turn."""
+    path = os.path.realpath(path)
+    if path in seen:
+        return seen[path]
+    seen[path] = "cycle " + path
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise BenchError(f"{path}, included by a deck, cannot be read: {error.strerror}")
+    try:
+        text = data.decode()
+    except UnicodeDecodeError:
+        digest = hashlib.sha256(data).hexdigest()
+    else:
+        digest = hashlib.sha256(deck_contents(text, os.path.dirname(path), seen).encode()).hexdigest()
+    seen[path] = digest
+    return digest
+
+
+def deck_contents(text, folder, seen):
+    """A deck's lines without full-line comments, each included file named by its digest."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            lead, path, rest = match.groups()[0:3] if match.group(1) else match.groups()[3:6]
+            line = lead + file_digest(os.path.join(folder, path.strip("\"'")), seen) + rest
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_key(text, folder):
+    """The name of a run: ngspice, its start-up file and the deck with all that it includes."""
+    seen = {}
+    parts = [ngspice_version()]
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init and os.path.isfile(os.path.join(init, ".spiceinit")):
+        with open(os.path.join(init, ".spiceinit")) as handle:
+            for line in handle.read().splitlines():
+                match = OSDI.match(line)
+                if match:
+                    parts.append("osdi " + file_digest(match.group(1).strip("\"'"), seen))
+                elif "sourcepath" not in line:
+                    parts.append(line)
+    parts.append(deck_contents(text, folder, seen))
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:24]
+
+
+def run_ngspice(folder, deck):
     log = os.path.join(folder, deck.replace(".spice", ".log"))
     SLOTS.take()
     try:
@@ -185,6 +260,38 @@ def ngspice(folder, deck, text):
     if result.returncode != 0 or "Error" in output or "error:" in output:
         raise BenchError(f"ngspice failed on {deck}, see {log}")
     return seconds
+
+
+def ngspice(folder, deck, text):
+    """Run a deck in its folder, or copy in the files of the same run made before. Returns
+    the seconds that the run took when it was made."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, deck), "w") as handle:
+        handle.write(text)
+    key = run_key(text, folder)
+    kept = os.path.join(RUNS, key)
+    os.makedirs(RUNS, exist_ok=True)
+    # one run of each name at a time; another bench that needs it waits and copies it
+    with open(kept + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(os.path.join(kept, "seconds")):
+            seconds = run_ngspice(folder, deck)
+            shutil.rmtree(kept + ".new", ignore_errors=True)
+            os.makedirs(kept + ".new")
+            for name in os.listdir(folder):
+                if os.path.isfile(os.path.join(folder, name)) and name != "kept_run":
+                    shutil.copy2(os.path.join(folder, name), kept + ".new")
+            with open(os.path.join(kept + ".new", "seconds"), "w") as handle:
+                handle.write(f"{seconds!r}\n")
+            os.rename(kept + ".new", kept)
+            return seconds
+        for name in os.listdir(kept):
+            if name not in (deck, "seconds"):
+                shutil.copy2(os.path.join(kept, name), folder)
+        with open(os.path.join(folder, "kept_run"), "w") as handle:
+            handle.write(f"copied from {kept}, run {key} made by an earlier bench\n")
+        with open(os.path.join(kept, "seconds")) as handle:
+            return float(handle.read())
 
 
 def pwl(edges, stop):
