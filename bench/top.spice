@@ -32,7 +32,8 @@ xlf lfin 0 lf
 .ic v(out)=1.5 v(lfin)=1.5 v(xlf.mid)=1.5
 
 * a truncation tolerance of 20, about three times the default, and a 1 ns step limit
-* move the pull by under 0.01 ua against the default and 200 ps (typical and slow)
+* move the pull of the row, the smaller sign, by under 0.01 ua against the default and
+* 200 ps (typical and slow), and the larger pull with FB slow by 0.04 ua (typical)
 .option trtol=20
 .tran 1n {t2+68*perfast} 0 1n
 

@@ -157,6 +157,8 @@ Charge integral biased by Gear integration
    typical and 1.5 V, where trapezoidal integration at reltol 1e-6 read
    -0.03 fC (scratch runs of the charge deck, review finding C3). Fix: the
    charge bench runs at reltol 1e-5, which reads -0.02 fC at 53 s a run.
+   Since the CI cost work it runs at reltol 1e-4 with a 200 ps step limit,
+   which moved the charge by at most 0.07 fC (fast, 2.3 V; CI cost, below).
 
 Operating point at the cold corner
    The charge and slope benches at ss, 2.97 V, -20 C with OUT at 0.7 V
@@ -241,6 +243,7 @@ CI over its time aim again
    took 40.5 min and 16,800 CPU s, with the planted faults in the last
    9 min. The aim is not met. The step runs every 0.2 V that model_gain
    needs and the doubled enable cases are what would have to become cheaper.
+   The CI cost section below takes this up.
 
 Leakage set by the node shunts
    At the slow corner the current into OUT of the first leak runs scaled
@@ -269,6 +272,271 @@ Runaway servo in the core bench
    to a false operating point with GP at 1540 V and reported 7 %. Fix: a DC
    sweep of GP with a measure of where the N1 current crosses zero, and an
    operating point there. If the measure fails, the run is void.
+
+CI cost
+-------
+
+``.ci/run`` prints its wall time and CPU seconds when it ends: the user and
+system time of the shell and of every process that it waited for, read by
+bash's ``times``. The tables below come from two whole CI runs, each on a
+clean clone beside ../shared with an empty HOME on the 8-core machine, traced
+by ``python3 bench/cost.py trace FILE -- bash .ci/run`` and summed by
+``python3 bench/cost.py table FILE --root CLONE``. The tracer reads /proc
+every 0.2 s and keeps the last CPU time (user and system) of each process
+with the run folder that signoff gave it, so the figures are process times,
+not wall clocks. A process shorter than 0.2 s may be missed, which is why the
+tables' totals are a little under the run's own. Each ngspice run has one
+thread and one run folder.
+
+Before: the CI run of eb56476, 21,207 CPU s (``/usr/bin/time`` around
+``.ci/run``, which did not print its cost yet) and 53.1 min. After: the CI
+run of 351d690, 10,724 CPU s and 25.4 min (1,524 s) as ``.ci/run`` printed
+them.
+
+The first three figure columns are the run before, the last three the run
+after; a dash is a part that the run did not have or a figure that does not
+apply.
+
+=============  ================================  ====  ======  =======  ====  ======  =======
+Configuration  Bench, fault or check             Runs  CPU s   s a run  Runs  CPU s   s a run
+=============  ================================  ====  ======  =======  ====  ======  =======
+needlepump     model                             88    4,172   47       47    2,631   56
+needlepump     slope                             9     4,054   450      9     1,841   205
+needlepump     startup                           13    2,652   204      13    980     75
+needlepump     enable                            18    2,568   143      18    2,385   132
+needlepump     charge                            9     1,700   189      9     349     39
+needlepump     fault core_replica_source_length  30    1,467   49       3     57      19
+needlepump     fault model_step_row              30    1,429   48       -     28      -
+needlepump     top                               3     1,393   464      3     922     307
+needlepump     stability                         15    964     64       15    638     43
+needlepump     mismatch                          33    310     9        33    338     10
+tests          unit tests                        -     130     -        -     130     -
+other          signoff, make, pip and shells     -     62      -        -     47      -
+needlepump     power                             1     58      58       1     39      39
+core           drc                               -     49      -        -     62      -
+op1            drc                               -     47      -        -     61      -
+needlepump     fault op1_circuit_port_order      3     24      8        3     27      9
+core           core_replica                      3     7       2        3     8       3
+needlepump     cells                             -     4       -        -     5       -
+layout         make layout                       -     3       -        -     23      -
+op1            op1_gain                          3     3       1        3     3       1
+core           fault core_circuit_replica_width  -     3       -        -     3       -
+core           fault core_layout_replica_drain   -     3       -        -     3       -
+core           cells                             -     2       -        -     3       -
+op1            fault op1_layout_swap             -     2       -        -     2       -
+op1            cells                             -     2       -        -     2       -
+needlepump     model_static                      -     -       -        3     66      22
+needlepump     model_between                     -     -       -        -     1       -
+all                                                    21,109                 10,654
+=============  ================================  ====  ======  =======  ====  ======  =======
+
+Before, the model bench fitted a step run every 0.2 V and searched the blind
+windows at every corner; model_static and model_between are the short
+benches that the two faults of the model's path now rerun, where before each
+fault reran the whole model bench at typical (30 runs). The unit tests' and the model benches' Verilator builds
+(about 20 s of CPU each) are counted with them.
+
+A run's CPU time depends on what shares the machine. One enable run
+(typical, driver, 1.5 V) took 79.6 s of CPU alone at one time of day and
+86.4 s at another; eight copies side by side took 126 s to 128 s each, four
+copies 109 s to 112 s (scratch runs). The charge deck took 18.6 s alone and
+about 25 s beside two to eight other runs. CI keeps all eight cores busy, so
+its CPU seconds are about 1.4 times the runs' cost alone and follow the
+load of the host: the same benches at the same settings (enable,
+stability, mismatch) took 7 % to 40 % more CPU in the CI run of 3a33b84
+than in that of 20782b6. The run before had up to about 30 processes on 8
+cores, because the model bench started eight runs of its own at each of
+three corners beside signoff's.
+
+The cuts:
+
+- charge: reltol 1e-4 (was 1e-5) and a 200 ps step limit (was 50 ps); two
+  cycles to settle (was ten) before the four that it reads.
+- slope: reltol 3e-4 with a charge tolerance of 1e-15 and a 200 ps step limit
+  (was 1e-5 and 50 ps); two cycles to settle (was six) before the two
+  reference cycles.
+- startup: a truncation tolerance of 20 (the default is 7) with a 1 ns step
+  limit (was the default and 500 ps); the run stops once OUT passes 0.71 V.
+- top: trtol 20 with a 1 ns step limit (was the default and 200 ps).
+- enable: trtol 14, and EN falls after three cycles (was eight); the 0.5 us
+  low and the 1 us after EN rises that the row names are kept.
+- power: a 200 ps step limit (was 100 ps), three cycles to settle (was five)
+  before the ten that it reads.
+- stability: 20 points a decade (was 40), and the operating point of each ac
+  analysis by source stepping, which took under half the iterations of gmin
+  stepping (3,746 against 7,996 for the four analyses at typical and 1.5 V,
+  23 s against 53 s of CPU alone).
+- model bench: its step runs at trtol 14; CI fits only the rows of the step
+  table on either side of its comparison voltages (0.7, 0.9, 1.5, 1.7, 2.1 and
+  2.3 V, was every 0.2 V from 0.7 V to 2.3 V, which ``make model-record``
+  still fits); the blind windows are searched only at typical, where the pull
+  runs, the one comparison in which an edge comes within them; a run beyond
+  the first starts only while a core is free.
+- transistor runs: the model bench keeps each run in build/transistor-runs/
+  under a name made from ngspice's version, its start-up file and the deck
+  with the contents of every file that it includes, down to the kit's
+  models, and a later bench that needs the same run copies it. model_between
+  thus takes the runs that the whole model bench made at typical, and the
+  planted fault model_step_row, which changes only the model, reruns no
+  transistors (``tests/test_model_bench.py`` holds the naming with a
+  stand-in for ngspice).
+- Verilator: one build of each testbench, kept in build/verilator/ under a
+  name made from Verilator's version and settings and the sources' contents,
+  and shared by the model benches and the unit tests (``tests/test_model.py``
+  holds the sharing and the renaming on a changed source or include with a
+  stand-in for verilator).
+- planted faults: core_replica_source_length is aimed at
+  model_mismatch_typical, held by the short bench model_static (the static
+  table and the in-phase charge at typical: two in-phase runs and the static
+  sweeps), and model_step_row at model_gain_between, held by the short bench
+  model_between (the two rows of the step table around 2.2 V and the
+  comparison there). In the run after, they were caught with 24.84 % on
+  model_mismatch_typical and 0.832 % on model_gain_between.
+
+Settings of the decks
+   For each deck the loosest settings were sought at which the figure of
+   every specification row that it holds stays within 1 % of the row's band
+   of the figure before, at typical and at the corner that sets the row, in
+   scratch runs of ``signoff sim`` at each setting. The table gives the two
+   CI runs' figures at those points.
+
+   =========  ====================================  ===========================================  =========================  ============  ============
+   Deck       Before                                After                                        Row, where                 Before        After
+   =========  ====================================  ===========================================  =========================  ============  ============
+   charge     reltol 1e-5, 50 ps, 10 settle         reltol 1e-4, 200 ps, 2 settle                charge, typical, 2.3       1.18312 fC    1.19456 fC
+                                                                                                 charge, fast, 0.7          -0.825985 fC  -0.845905 fC
+   slope      reltol 1e-5, 50 ps, 6 settle          reltol 3e-4, chgtol 1e-15, 200 ps, 2 settle  gain, typical, 1.5         19.5243 uA    19.522 uA
+                                                                                                 gain, slow, 1.5            19.458 uA     19.4422 uA
+                                                                                                 gain, fast, 2.3            19.4521 uA    19.4726 uA
+                                                                                                 gain, slow, 2.3            19.5042 uA    19.5244 uA
+   startup    default, 500 ps                       trtol 20, 1 ns, stop past 0.71 V             startup, typical           1.50095 us    1.50117 us
+                                                                                                 startup, slow              1.59448 us    1.59456 us
+   top        default, 200 ps                       trtol 20, 1 ns                               function, typical          9.79186 uA    9.78901 uA
+                                                                                                 function, slow             9.75113 uA    9.74506 uA
+   enable     default, 1 ns, EN low after 8 cycles  trtol 14, 1 ns, after 3                      enable, typical, pin, 1.5  -0.6925 mV    -0.5795 mV
+                                                                                                 enable, fast, driver, 0.7  -0.9733 mV    -0.98075 mV
+   power      default, 100 ps, 5 settle             default, 200 ps, 3 settle                    power, typical             0.807177 mW   0.807051 mW
+   stability  40 a decade, gmin stepping            20 a decade, source stepping                 pm_op1, typical, 1.5       85.3861 deg   85.4376 deg
+                                                                                                 pm_op1, fast, 1.9          62.309 deg    62.3387 deg
+                                                                                                 pm_op2, typical, 1.5       67.333 deg    67.3197 deg
+                                                                                                 pm_op2, fast, 0.7          61.7828 deg   61.6945 deg
+   =========  ====================================  ===========================================  =========================  ============  ============
+
+Rows before and after
+   Worst figure of every row over the corners, from spec/table.md of the two
+   CI runs, stretch rows left out. The change is in % of the row's band (max
+   minus min for a two-sided limit, the limit for a one-sided one). Every
+   specification row moved by under 1 % of its band. The project's model rows
+   moved more, because both sides of their comparison changed: the fit's and
+   the comparison's step runs both take trtol 14, and the transistor pull
+   takes the top deck's trtol 20. All but model_pull stay met, and
+   model_pull stays in signoff/pending with its figure.
+
+   ============================  ===============  =======================================  =======================================  =================
+   Row                           Limit            Before, worst (where)                    After, worst (where)                     Change, % of band
+   ============================  ===============  =======================================  =======================================  =================
+   function_typical              at least 9 uA    9.7919 (typical)                         9.789 (typical)                          0.03
+   function                      at least 9 uA    9.7511 (slow)                            9.7451 (slow)                            0.07
+   startup                       at most 3 us     1.5945 (slow)                            1.5946 (slow)                            0.00
+   startup_mc                    at most 3 us     1.5248 (typical sample 2)                1.525 (typical sample 2)                 0.01
+   mismatch                      at most 2 %      0.00011457 (typical)                     0.00011457 (typical)                     0.00
+   mismatch_mc                   -4 to 4 %        -2.7628 (typical, 3sigma of 30 samples)  -2.7628 (typical, 3sigma of 30 samples)  0.00
+   charge                        -10 to 10 fC     1.1831 (typical, 2.3)                    1.1946 (typical, 2.3)                    0.06
+   gain                          18 to 22 uA      19.452 (fast, 2.3)                       19.442 (slow, 1.5)                       0.25
+   pm_op1                        at least 55 deg  62.309 (fast, 1.9)                       62.339 (fast, 1.9)                       0.05
+   pm_op2                        at least 55 deg  61.783 (fast, 0.7)                       61.694 (fast, 0.7)                       0.16
+   power                         at most 1.1 mW   0.80718 (typical)                        0.80705 (typical)                        0.01
+   model_agreement               at most 0.5 pp   9.0814e-06 (fast)                        9.0814e-06 (fast)                        0.00
+   enable (own)                  -2 to 2 mV       -0.9733 (fast, driver, 0.7)              -0.98075 (fast, driver, 0.7)             0.19
+   model_mismatch (own)          at most 2 %      7.0834e-05 (fast)                        7.0885e-05 (fast)                        0.00
+   model_mismatch_typical (own)  at most 2 %      not in that run                          5.9077e-05 (typical)                     -
+   model_gain (own)              at most 0.5 %    0.44092 (slow)                           0.41687 (fast)                           4.81
+   model_gain_typical (own)      at most 0.5 %    0.32083 (typical)                        0.14098 (typical)                        35.97
+   model_gain_between (own)      at most 0.5 %    not in that run                          0.14058 (typical)                        -
+   model_step_charge (own)       at most 0.2 fC   0.086097 (slow)                          0.082778 (fast)                          1.66
+   model_pull (own)              at most 2 %      5.3104 (typical)                         4.9376 (typical)                         18.64
+   ============================  ===============  =======================================  =======================================  =================
+
+CPU budget, attempts
+   The aim is at most 10,000 CPU s and under 30 minutes. First cut
+   (a21334c): 15,087 CPU s in 42 min, and the run failed (below). Second
+   (8e4c8a6): 12,426 CPU s in 29.3 min, green. Third (20782b6): 9,921 CPU s
+   in 22.9 min, green. Fourth (3a33b84, the third with trtol 20 on start-up
+   and top and the shared Verilator builds): 12,094 CPU s in 30.9 min, green,
+   while the host ran slower (above): the unchanged enable runs took 143 s
+   each against 102 s in the run before. Fifth, the run of 351d690 above,
+   green: 10,724 CPU s in 25.4 min (1,524 s), on a host still slower than
+   in the third run (the unchanged enable runs took 132 s each). The aim of
+   10,000 CPU s is not met by that run; 30 minutes and the 12,000 CPU s that
+   later work must keep are.
+
+Timestep too small at a clock edge
+   The first cut set step limits of 2 ns on the start-up deck and 5 ns on the
+   enable deck. Its CI run failed: sample 10 of startup_mc and three enable
+   runs stopped with "timestep too small" at a clock edge. Scratch runs found
+   the same at other settings: the charge deck at reltol 1e-5 and 2 ns, the
+   slope deck at 3e-5 and 1 ns and at 1e-5 and 500 ps at fast, start-up at
+   2 ns in 1 run of 13, enable at 5 ns in 3 of 18, and a model step run at
+   1e-4 and 1 ns in 1 of 24. They came only with step limits of 500 ps and
+   more, always at an edge of the bench driver; the cause inside ngspice was
+   not traced. Fix: 200 ps at
+   reltol 1e-4, and 1 ns at the default reltol with trtol 14 or 20, which
+   ran clean in every run since.
+
+Scatter of the slope at reltol 1e-4
+   At reltol 1e-4 with the default charge tolerance (10 fC) the slope bench's
+   gain scattered by about 0.05 uA, over 1 % of its 4 uA band: the small
+   switch-node charges of each step fall below that tolerance. Fix: chgtol
+   1e-15, which kept every figure within 0.036 uA of 1e-5 and 50 ps (slow and
+   2.3 V included). With that charge tolerance reltol 3e-4 took a third
+   fewer iterations (42,824 against 63,816, slow, 2.3 V) and kept the gain
+   within 0.042 uA at every point and the worst corner's (fast, 2.3 V)
+   within 0.021 uA, which was taken; reltol 1e-3 moved the worst corner's
+   by 0.087 uA. Tried and rejected: trtol 14 on the slope deck (0.043 uA
+   off at slow and 2.3 V), an earlier try at reltol 1e-3 (out of the band),
+   one in-phase cycle after each step instead of two (0.060 uA off at slow
+   and 2.3 V), and a
+   500 ps step limit, which kept the figures within 0.038 uA but saved only
+   5 % (192 s against 202 s of CPU at slow and 2.3 V) for a step limit at
+   which other decks had stopped at an edge.
+
+Charge read from the filter's states
+   Reading the in-phase charge from the change of the filter capacitors'
+   charge, or from a 1 fF integrator, instead of the integral of the current
+   into OUT, read 0.22 fC to 0.26 fC off at the loose tolerance that it was
+   meant to allow. Rejected; the charge deck integrates the current at
+   reltol 1e-4. reltol 1e-3 kept the charge within 1 % of the band (-0.108 fC
+   at fast and 0.7 V) but brings back the Gear bias above, so it was not
+   taken.
+
+Enable deck at loose truncation tolerance
+   At trtol 30 one enable run's read of the settling after EN failed. At
+   trtol 14, with EN falling after three cycles, the 18 figures moved by
+   -0.03 mV to +0.11 mV against the run before, the worst (fast, driver,
+   0.7 V) by -0.007 mV. trtol 20, which start-up and top take, moved them by
+   up to 0.31 mV (typical, 20 ns edges at the pin, 0.7 V) for 12 % less CPU,
+   so the enable deck keeps 14. Trapezoidal integration took 13 % less CPU
+   but moved the change at typical and 1.5 V from -0.82 mV to -1.10 mV;
+   rejected. Source stepping, which halves the stability bench's operating
+   points, found no operating point of the enable deck, whose OUT is set by
+   ``.ic``, so the transient decks keep gmin stepping.
+
+Model step runs at 10 ps and 1 ns
+   The model's step runs with a 10 ps print step and a 1 ns step limit gave
+   model_gain 0.47 % at fast against its 0.5 % limit. Rejected; they keep
+   200 ps at reltol 1e-4, with trtol 14, at which a step's excess stays
+   within 0.06 fC of 1e-5 and 50 ps, as at the default trtol (typical and
+   slow, 1.6 V and 2.2 V).
+
+make sim on a fresh clone
+   ``make sim`` stopped at once on a fresh clone with "layout of core: there
+   is no file build/layout/core.mag": it did not build the layouts first.
+   Fix: every make target that simulates (sim, pvt, crossed, datasheet,
+   model-record) depends on ``layout``. On a fresh clone of 351d690, after
+   the README's install command (``python3 -m pip install pytest klayout``),
+   ``make sim`` built both layouts and printed the pull of the top bench at
+   typical (9.789 uA, row function_typical met) and the supply power
+   (0.80705 mW, row power met), in 292 s.
 
 Layout
 ------
@@ -506,7 +774,8 @@ Run time of the step runs
    200 ps step limit, which halves the time. Every cycle's charge then reads
    about 0.03 fC lower alike, and the excess of a step over the in-phase
    charge moves by at most 0.04 fC (typical, 1.5 V, steps from -1 ns to
-   1 ns, both settings run).
+   1 ns, both settings run). Since the CI cost work they also take twice the
+   default truncation tolerance (CI cost, above).
 
 Datasheet figures and how they are measured
 -------------------------------------------

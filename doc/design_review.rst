@@ -599,3 +599,39 @@ filter.
        inside the model bench at typical, and the unit tests run beside the
        sign-off. The time that remains is given in the README.
      - CI wall time in the README
+
+Review of the model as loop simulations use it
+----------------------------------------------
+
+A review ran the transistors where a PLL simulation uses the model and its
+rows do not look (near lock, between the table's columns, with FB slow and
+from a discharged filter, findings T1 to T6, which the model work that
+follows takes up and which are not answered here), and weighed the cost of
+CI (T7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, figure
+   * - T7
+     - CI cost about 16,800 CPU s (90fb3e3), and a clean clone of eb56476
+       took 48.8 min on 8 cores beside a review, about 140 min on a machine
+       of 2 cores against CI's 120; the two faults of the model's path each
+       reran the whole model bench.
+     - serious
+     - ``.ci/run`` prints its wall time and CPU seconds. Looser transient
+       settings where the figures held, shorter settles, source stepping
+       for the stability bench's operating points, the model bench fitting
+       only the rows around its comparison voltages, its extra runs only on
+       free cores, shared Verilator builds and transistor runs, and the two
+       faults aimed at short benches; no row, corner, sample, limit or
+       fault removed (design notes, CI cost).
+     - ``.ci/run``'s own line: 9,921 CPU s and 22.9 min (20782b6), 10,724
+       CPU s and 25.4 min (351d690, on a slower host), against 21,207 CPU s
+       and 53.1 min for eb56476; the 10,000 CPU s aim is not met by the
+       last run

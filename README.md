@@ -27,36 +27,37 @@ needlepump is a tri-state phase-frequency detector and differential charge pump 
 
 ## Results
 
-Figures from the CI run of commit 5bf9cb0 (`.ci/run` in a clean clone beside ../shared, 2026-12-20), taken from the run's spec/table.md and spec/values.csv. signoff/op1.toml and signoff/core.toml ended `SIGNOFF PASS`, and signoff/needlepump.toml ended `SIGNOFF OPEN`: every row is met but model_pull, which is listed in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst, Pull with FB slow, three attempts). core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every transistor row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. Model rows are of the SystemVerilog model with tables fitted from the extracted blocks at the same corner.
+Figures from the CI run of commit 351d690 (`.ci/run` in a clean clone beside ../shared, 2026-12-21), taken from the run's spec/table.md and spec/values.csv. signoff/op1.toml and signoff/core.toml ended `SIGNOFF PASS`, and signoff/needlepump.toml ended `SIGNOFF OPEN`: every row is met but model_pull, which is listed in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst, Pull with FB slow, three attempts). core and op1 are simulated from their extracted layouts (wiring capacitance from Magic), and pfd and op2 from their schematics, which the specification keeps schematic. So every transistor row below is of the extracted core and op1, although signoff's own table calls each row met on the schematic, because pfd and op2 are. Model rows are of the SystemVerilog model with tables fitted from the extracted blocks at the same corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | function_typical: pull toward the faster clock, FB 46/51 and 56/51 of REF | at least 9 uA | 9.79 uA | typical | 9.79 | met, extracted |
-| function: the same at every corner | at least 9 uA | 9.75 uA | slow | 9.75 to 9.84 | met, extracted |
+| function: the same at every corner | at least 9 uA | 9.75 uA | slow | 9.75 to 9.85 | met, extracted |
 | startup: EN rising to OUT at 0.7 V from 0 V | at most 3 us | 1.59 us | slow | 1.37 to 1.59 | met, extracted |
 | startup_mc: the same, 10 mismatch samples | at most 3 us | 1.52 us | typical, sample 2 | 1.48 to 1.52 | met, extracted |
 | mismatch: worst \|Iup-Idn\|/Icp, 0.7 V to 2.3 V | at most 2 % | 0.00011 % | typical | 0.00007 to 0.00011 | met, extracted |
 | mismatch_mc: signed at 1.5 V, mean -/+ 3 sigma of 30 samples | -4 % to 4 % | -2.76 % | typical | -2.76 to 2.75 | met, extracted |
-| charge: net charge per cycle in phase, 0.7, 1.5, 2.3 V | -10 fC to 10 fC | 1.18 fC | typical, 2.3 V | -0.83 to 1.18 | met, extracted |
-| gain: charge-versus-phase slope, worse sign, 0.7, 1.5, 2.3 V | 18 uA to 22 uA | 19.45 uA | fast, 2.3 V | 19.45 to 19.77 | met, extracted |
-| pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.3 deg | fast, 1.9 V | 62.3 to 97.0 | met, extracted |
-| pm_op2: dummy buffer, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 61.8 deg | fast, 0.7 V | 61.8 to 79.0 | met, extracted |
+| charge: net charge per cycle in phase, 0.7, 1.5, 2.3 V | -10 fC to 10 fC | 1.19 fC | typical, 2.3 V | -0.85 to 1.19 | met, extracted |
+| gain: charge-versus-phase slope, worse sign, 0.7, 1.5, 2.3 V | 18 uA to 22 uA | 19.44 uA | slow, 1.5 V | 19.44 to 19.73 | met, extracted |
+| pm_op1: replica loop, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 62.3 deg | fast, 1.9 V | 62.3 to 97.1 | met, extracted |
+| pm_op2: dummy buffer, idle and UP or DN held, 0.7 V to 2.3 V | at least 55 deg | 61.7 deg | fast, 0.7 V | 61.7 to 79.0 | met, extracted |
 | power: supply power, 50 MHz in phase | at most 1.1 mW | 0.81 mW | typical | 0.81 | met, extracted |
-| model_agreement: model against extracted mismatch curve, 0.7 V to 2.3 V | at most 0.5 pp | 9.1e-06 pp | fast | 8.2e-07 to 9.1e-06 | met, model |
-| spo (stretch): static phase offset of the model's lock transient | none | 8.93 ps | typical | 0.249 to 14.9 | measured, model |
+| model_agreement: model against extracted mismatch curve, 0.7 V to 2.3 V | at most 0.5 pp | 9.1e-06 pp | fast | 7.7e-07 to 9.1e-06 | met, model |
+| spo (stretch): static phase offset of the model's lock transient | none | 9.81 ps | typical | -0.23 to 14.3 | measured, model |
 | mismatch_1pct (stretch): worst mismatch at most 1 % | at most 1 % | 0.00011 % | typical | 0.00007 to 0.00011 | met without mismatch samples, extracted |
 | mismatch_wide (stretch): worst mismatch over 0.5 V to 2.5 V | at most 2 % | 0.00086 % | fast | 0.00018 to 0.00086 | met without mismatch samples, extracted |
-| enable (project's own): change of OUT across an EN toggle, EN through the driver and with 20 ns edges at the pin, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.97 mV | fast, driver, 0.7 V | -0.97 to 0.79 | met, extracted |
+| enable (project's own): change of OUT across an EN toggle, EN through the driver and with 20 ns edges at the pin, 0.7, 1.5, 2.3 V | -2 mV to 2 mV | -0.98 mV | fast, driver, 0.7 V | -0.98 to 0.74 | met, extracted |
 | model_mismatch (project's own): the model's worst mismatch, 0.7 V to 2.3 V | at most 2 % | 7.1e-05 % | fast | 5.8e-05 to 7.1e-05 | met, model |
 | model_mismatch_typical (project's own): the same at typical alone | at most 2 % | 5.9e-05 % | typical | 5.9e-05 % | met, model |
-| model_gain (project's own): slope of each sign against the transistors' at 0.8, 1.6, 2.2 V, in % of 20 uA | at most 0.5 % | 0.441 % | slow | 0.27 to 0.441 | met, model against extracted |
-| model_gain_typical (project's own): the same at typical alone | at most 0.5 % | 0.321 % | typical | 0.321 % | met, model against extracted |
-| model_step_charge (project's own): excess charge of one step against the transistors' | at most 0.2 fC | 0.0861 fC | slow | 0.0521 to 0.0861 | met, model against extracted |
-| model_pull (project's own): pull at 10 % frequency error against the transistors', worse sign | at most 2 % | 5.31 % | typical | 5.31 % | unmet, pending, model against extracted |
-| model_short_gain (stretch): gain of each 50 ps step against the transistors' | at most 1 % | 5.15 % | typical | 3.96 to 5.15 | missed, model against extracted |
-| asymmetry (stretch): transistors' two slopes apart, in % of 20 uA | at most 0.5 % | 2.14 % | typical, 2.3 V | 0.52 to 2.14 | missed, extracted |
+| model_gain (project's own): slope of each sign against the transistors' at 0.8, 1.6, 2.2 V, in % of 20 uA | at most 0.5 % | 0.417 % | fast | 0.141 to 0.417 | met, model against extracted |
+| model_gain_typical (project's own): the same at typical alone | at most 0.5 % | 0.141 % | typical | 0.141 % | met, model against extracted |
+| model_gain_between (project's own): the same at 2.2 V from the table's rows at 2.1 V and 2.3 V alone, typical | at most 0.5 % | 0.141 % | typical | 0.141 % | met, model against extracted |
+| model_step_charge (project's own): excess charge of one step against the transistors' | at most 0.2 fC | 0.0828 fC | fast | 0.0354 to 0.0828 | met, model against extracted |
+| model_pull (project's own): pull at 10 % frequency error against the transistors', worse sign | at most 2 % | 4.94 % | typical | 4.94 % | unmet, pending, model against extracted |
+| model_short_gain (stretch): gain of each 50 ps step against the transistors' | at most 1 % | 7.28 % | fast | 2.77 to 7.28 | missed, model against extracted |
+| asymmetry (stretch): transistors' two slopes apart, in % of 20 uA | at most 0.5 % | 2.09 % | fast, 0.7 V | 0.32 to 2.09 | missed, extracted |
 
-The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical and model_gain_typical exist so that the planted faults of the model's path rerun one model bench rather than three. The static model rows take the model's currents from steps beyond its step table, where its static current table carries the pulse, so they hold that table's interpolation; the step table is held by model_gain and model_step_charge. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, the model's comparison and the figures that no row holds.
+The mismatch rows without samples show the systematic error of the replica loop alone. model_mismatch_typical and model_gain_between are held by short benches (model_static: the static table and the in-phase charge at typical; model_between: the two rows of the step table around 2.2 V and the comparison there), at which the planted faults of the model's path are aimed, so that a fault does not rerun the whole model bench; model_gain_typical is model_gain's figure at typical alone. The static model rows take the model's currents from steps beyond its step table, where its static current table carries the pulse, so they hold that table's interpolation; the step table is held by model_gain and model_step_charge. doc/datasheet.rst has the same figures with minimum, typical and maximum, the curves, the model's comparison and the figures that no row holds.
 
 ### Drawn blocks
 
@@ -76,7 +77,7 @@ Planted faults, each a patch under tests/faults/ that signoff applies to a copy,
 | core_circuit_replica_width.patch | replica sink written at a quarter of its width in netlist/core.spice | lvs of core |
 | op1_circuit_port_order.patch | op1's subcircuit line with INP and INN exchanged, which lvs cannot see | row mismatch (188.8 % at fast) |
 | core_replica_source_length.patch | replica source entered and drawn at 2 um instead of 2.5 um, which lvs matches | row model_mismatch_typical (24.8 %) |
-| model_step_row.patch | the model's step table read from the lower row of each voltage interval at both ends of its interpolation in model/needlepump.sv | row model_gain_typical (1.10 %) |
+| model_step_row.patch | the model's step table read from the lower row of each voltage interval at both ends of its interpolation in model/needlepump.sv | row model_gain_between (0.832 %) |
 
 ![core layout](doc/core_layout.png)
 
@@ -117,7 +118,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | Command | What it does |
 |---|---|
 | `make sim` | the layouts, then the whole circuit at the typical corner: frequency detection (top) and supply power, with their figures |
-| `make model` | the model bench at the typical corner, as CI runs it: block runs, the fit, the model in Icarus and Verilator, the comparison with the transistors, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt |
+| `make model` | the model bench at the typical corner, as CI runs it: block runs (the static currents, step runs at the rows of the step table around 0.8, 1.6 and 2.2 V and at those voltages, the blind windows and the pull), the fit, the model in Icarus and Verilator, the comparison with the transistors, and its figures; the fitted table is left in build/model/spec/model/typical/tables.txt, and each transistor run in build/transistor-runs/, from where a later bench that needs the same run copies it |
 | `make layout` | builds core and op1 from their Magic scripts into build/layout/ |
 | `make pictures` | doc/core_layout.png and doc/op1_layout.png from the built layouts |
 | `make test` | everything CI runs |
@@ -127,7 +128,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst (started once and stopped before it finished, so that record does not exist yet) |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing) and calls `make test`, which runs the unit tests beside the three sign-off runs. The CI run of 90fb3e3 took 40.5 minutes of wall time on 8 cores (16,800 CPU s), against an aim of 30 minutes, which is not met: the spec step of the whole circuit took 31 minutes and its planted faults the last 9. Commit 5bf9cb0 changes only how the model bench combines the same transistor runs; its CI run, whose figures are quoted above, ended green in 54.0 minutes while the runs of `make model-record` took part of the machine (they were stopped unfinished). The commits after it change the documents, return `make model` to the model bench of CI, drop the model_pull row's out_of_reach entries, which signoff read as file names and reported as an error under the pending row, and move the loop filter that model/loop.sv and model/pull_tb.sv both wrote out into model/filter.svh (the model tests passed in both simulators after it); no whole CI run was made after them. doc/design_notes.rst (CI over its time aim again) gives the causes.
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing), calls `make test`, which runs the unit tests beside the three sign-off runs, and prints its own cost when it ends: a line `ci: N s of wall time, N CPU seconds (user, system)`, from bash's `times` over everything that it ran. The CI run of 351d690 quoted above printed 1,524 s (25.4 minutes) of wall time on 8 cores and 10,724 CPU seconds. The budget is 10,000 CPU seconds and 30 minutes, and 12,000 CPU seconds for any later work; the CPU figure is over the first. CPU seconds follow the load of the host as well as the work: the earlier run of 20782b6, which did more work, printed 9,921 CPU seconds and 22.9 minutes, and the benches that neither commit changed (enable, stability, mismatch) took 7 % to 40 % more CPU in the run of 351d690. Before this cost work the run of eb56476 took 21,207 CPU seconds and 53.1 minutes. doc/design_notes.rst (CI cost) gives the cost of every bench and planted fault before and after, the settings of each deck with their figures, every row's worst figure in both runs, and what was tried and rejected.
 
 ## Behavioural model
 
