@@ -35,6 +35,10 @@ xlf out 0 lf
 .option trtol=20
 .tran 1n 3.2u 0 1n
 
+* only the vectors that the measures read are kept, which takes about 4 % less CPU
+* with eight runs side by side
+.save v(en) v(out)
+
 .control
 set num_threads=1
 stop when v(out) > 0.71

@@ -372,6 +372,11 @@ The cuts:
   still fits); the blind windows are searched only at typical, where the pull
   runs, the one comparison in which an edge comes within them; a run beyond
   the first starts only while a core is free.
+- saved vectors: every transient deck keeps only the vectors that its
+  measures read. Eight enable runs side by side took 124 s of CPU each
+  with ``.save`` against 129 s without, and the enable, slope, charge,
+  start-up, top, power and model benches gave the same figures at typical
+  to the last digit printed (scratch runs of ``signoff sim``).
 - transistor runs: the model bench keeps each run in build/transistor-runs/
   under a name made from ngspice's version, its start-up file and the deck
   with the contents of every file that it includes, down to the kit's

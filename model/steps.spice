@@ -34,6 +34,10 @@ xlf lfin 0 lf
 
 .tran 1n @STOP@ 0 200p
 
+* only the vectors that the measures read are kept, which takes about 4 % less CPU
+* with eight runs side by side
+.save i(vsense) v(xdut.up) v(xdut.dn)
+
 .control
 set num_threads=1
 run
