@@ -290,7 +290,7 @@ thread and one run folder.
 
 Before: the CI run of eb56476, 21,207 CPU s (``/usr/bin/time`` around
 ``.ci/run``, which did not print its cost yet) and 53.1 min. After: the CI
-run of 351d690, 10,724 CPU s and 25.4 min (1,524 s) as ``.ci/run`` printed
+run of d0b7eed, 10,958 CPU s and 27.1 min (1,627 s) as ``.ci/run`` printed
 them.
 
 The first three figure columns are the run before, the last three the run
@@ -300,34 +300,34 @@ apply.
 =============  ================================  ====  ======  =======  ====  ======  =======
 Configuration  Bench, fault or check             Runs  CPU s   s a run  Runs  CPU s   s a run
 =============  ================================  ====  ======  =======  ====  ======  =======
-needlepump     model                             88    4,172   47       47    2,631   56
-needlepump     slope                             9     4,054   450      9     1,841   205
-needlepump     startup                           13    2,652   204      13    980     75
-needlepump     enable                            18    2,568   143      18    2,385   132
-needlepump     charge                            9     1,700   189      9     349     39
-needlepump     fault core_replica_source_length  30    1,467   49       3     57      19
-needlepump     fault model_step_row              30    1,429   48       -     28      -
-needlepump     top                               3     1,393   464      3     922     307
-needlepump     stability                         15    964     64       15    638     43
-needlepump     mismatch                          33    310     9        33    338     10
-tests          unit tests                        -     130     -        -     130     -
-other          signoff, make, pip and shells     -     62      -        -     47      -
-needlepump     power                             1     58      58       1     39      39
-core           drc                               -     49      -        -     62      -
-op1            drc                               -     47      -        -     61      -
-needlepump     fault op1_circuit_port_order      3     24      8        3     27      9
-core           core_replica                      3     7       2        3     8       3
+needlepump     model                             88    4,172   47       47    2,885   61
+needlepump     slope                             9     4,054   450      9     1,870   208
+needlepump     startup                           13    2,652   204      13    795     61
+needlepump     enable                            18    2,568   143      18    2,604   145
+needlepump     charge                            9     1,700   189      9     355     39
+needlepump     fault core_replica_source_length  30    1,467   49       3     66      22
+needlepump     fault model_step_row              30    1,429   48       -     36      -
+needlepump     top                               3     1,393   464      3     793     264
+needlepump     stability                         15    964     64       15    710     47
+needlepump     mismatch                          33    310     9        33    334     10
+tests          unit tests                        -     130     -        -     120     -
+other          signoff, make, pip and shells     -     62      -        -     49      -
+needlepump     power                             1     58      58       1     45      45
+core           drc                               -     49      -        -     47      -
+op1            drc                               -     47      -        -     44      -
+needlepump     fault op1_circuit_port_order      3     24      8        3     34      11
+core           core_replica                      3     7       2        3     7       2
 needlepump     cells                             -     4       -        -     5       -
-layout         make layout                       -     3       -        -     23      -
+layout         make layout                       -     3       -        -     19      -
 op1            op1_gain                          3     3       1        3     3       1
 core           fault core_circuit_replica_width  -     3       -        -     3       -
 core           fault core_layout_replica_drain   -     3       -        -     3       -
 core           cells                             -     2       -        -     3       -
-op1            fault op1_layout_swap             -     2       -        -     2       -
 op1            cells                             -     2       -        -     2       -
-needlepump     model_static                      -     -       -        3     66      22
+op1            fault op1_layout_swap             -     2       -        -     2       -
+needlepump     model_static                      -     -       -        3     73      24
 needlepump     model_between                     -     -       -        -     1       -
-all                                                    21,109                 10,654
+all                                                    21,109                 10,908
 =============  ================================  ====  ======  =======  ====  ======  =======
 
 Before, the model bench fitted a step run every 0.2 V and searched the blind
@@ -344,7 +344,9 @@ about 25 s beside two to eight other runs. CI keeps all eight cores busy, so
 its CPU seconds are about 1.4 times the runs' cost alone and follow the
 load of the host: the same benches at the same settings (enable,
 stability, mismatch) took 7 % to 40 % more CPU in the CI run of 3a33b84
-than in that of 20782b6. The run before had up to about 30 processes on 8
+than in that of 20782b6, and an enable run, unchanged from 20782b6 on but
+for its saved vectors, took 102 s, 143 s, 132 s, 117 s and 145 s of CPU on
+average in the CI runs of 20782b6, 3a33b84, 351d690, 19bcc4d and d0b7eed. The run before had up to about 30 processes on 8
 cores, because the model bench started eight runs of its own at each of
 three corners beside signoff's.
 
@@ -428,8 +430,9 @@ Settings of the decks
    =========  ====================================  ===========================================  =========================  ============  ============
 
 Rows before and after
-   Worst figure of every row over the corners, from spec/table.md of the two
-   CI runs, stretch rows left out. The change is in % of the row's band (max
+   Worst figure of every row over the corners, from spec/table.md of the CI
+   runs of eb56476 and 351d690, stretch rows left out; the runs of 19bcc4d
+   and d0b7eed gave the same spec/values.csv as that of 351d690. The change is in % of the row's band (max
    minus min for a two-sided limit, the limit for a one-sided one). Every
    specification row moved by under 1 % of its band. The project's model rows
    moved more, because both sides of their comparison changed: the fit's and
@@ -471,9 +474,16 @@ CPU budget, attempts
    while the host ran slower (above): the unchanged enable runs took 143 s
    each against 102 s in the run before. Fifth, the run of 351d690 above,
    green: 10,724 CPU s in 25.4 min (1,524 s), on a host still slower than
-   in the third run (the unchanged enable runs took 132 s each). The aim of
-   10,000 CPU s is not met by that run; 30 minutes and the 12,000 CPU s that
-   later work must keep are.
+   in the third run (the unchanged enable runs took 132 s each). Sixth, the
+   same circuits and benches with the documents (19bcc4d): 10,316 CPU s in
+   23.0 min, green. Seventh, with only the measured vectors saved
+   (d0b7eed): 10,958 CPU s in 27.1 min, green, with the enable runs at
+   145 s each. The aim of 10,000 CPU s is not met by the last four runs, and
+   stays open: by the savings that each cut after the third run showed in
+   scratch runs, they take about a fifth off the benches' work, but the
+   host's speed moved the printed figure by more.
+   30 minutes and the 12,000 CPU s that later work must keep were held by
+   every run from the second on but the fourth, which took 30.9 min.
 
 Timestep too small at a clock edge
    The first cut set step limits of 2 ns on the start-up deck and 5 ns on the
