@@ -222,8 +222,8 @@ def deck_contents(text, folder, seen):
             continue
         match = INCLUDE.match(line)
         if match:
-            lead, path, rest = match.groups()[0:3] if match.group(1) else match.groups()[3:6]
-            line = lead + file_digest(os.path.join(folder, path.strip("\"'")), seen) + rest
+            start, path, rest = match.groups()[0:3] if match.group(1) else match.groups()[3:6]
+            line = start + file_digest(os.path.join(folder, path.strip("\"'")), seen) + rest
         lines.append(line)
     return "\n".join(lines)
 
