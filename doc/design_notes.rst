@@ -478,7 +478,9 @@ CPU budget, attempts
    same circuits and benches with the documents (19bcc4d): 10,316 CPU s in
    23.0 min, green. Seventh, with only the measured vectors saved
    (d0b7eed): 10,958 CPU s in 27.1 min, green, with the enable runs at
-   145 s each. The aim of 10,000 CPU s is not met by the last four runs, and
+   145 s each. Eighth, 3964fda (a variable renamed and the documents):
+   10,299 CPU s in 24.3 min, green, the same spec/values.csv. The aim of
+   10,000 CPU s is not met by the last five runs, and
    stays open: by the savings that each cut after the third run showed in
    scratch runs, they take about a fifth off the benches' work, but the
    host's speed moved the printed figure by more.

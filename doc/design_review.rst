@@ -632,7 +632,8 @@ CI (T7).
        faults aimed at short benches; no row, corner, sample, limit or
        fault removed (design notes, CI cost).
      - ``.ci/run``'s own line: 9,921 CPU s and 22.9 min (20782b6); 10,724,
-       10,316 and 10,958 CPU s and 25.4, 23.0 and 27.1 min (351d690,
-       19bcc4d, d0b7eed, with the host slower), against 21,207 CPU s and
+       10,316, 10,958 and 10,299 CPU s and 25.4, 23.0, 27.1 and 24.3 min
+       (351d690, 19bcc4d, d0b7eed, 3964fda, with the host slower), against
+       21,207 CPU s and
        53.1 min for eb56476. The 10,000 CPU s aim is not met by the last
        runs and stays open; 12,000 CPU s and 30 min are held

@@ -128,7 +128,7 @@ The project needs these tools of the machine image: ngspice 45, Magic 8.3 with t
 | `make model-record` | outside CI: the model bench with its whole step table, compared at step sizes and voltages between the table's, with the pull and the wake, at the three corners, written up in doc/model_record.rst (started once and stopped before it finished, so that record does not exist yet) |
 | `make figures RUN=DIR NAME="..."` | doc/electrical.rst and the datasheet curves from the signoff run in DIR (build/signoff/needlepump after `make test`) |
 
-CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing), calls `make test`, which runs the unit tests beside the three sign-off runs, and prints its own cost when it ends: a line `ci: N s of wall time, N CPU seconds (user, system)`, from bash's `times` over everything that it ran. The last CI run, of d0b7eed on a clean clone beside ../shared with an empty HOME (2026-12-21), ended green (op1 and core `SIGNOFF PASS`, the whole circuit `SIGNOFF OPEN` with only model_pull in signoff/pending, every planted fault caught, 286 unit tests passed) and printed 1,627 s (27.1 minutes) of wall time on 8 cores and 10,958 CPU seconds; it gave the same spec/values.csv as the run of 351d690 quoted above (10,724 CPU seconds, 25.4 minutes) and that of 19bcc4d (10,316 CPU seconds, 23.0 minutes). The budget is 10,000 CPU seconds and 30 minutes, and 12,000 CPU seconds for any later work: the wall time and the 12,000 are held, the 10,000 is not, and stays open. CPU seconds follow the load of the host as well as the work: the earlier run of 20782b6, whose benches did more work, printed 9,921 CPU seconds and 22.9 minutes, and an enable run, unchanged since then but for its saved vectors, took 102 s of CPU there and 145 s in the run of d0b7eed. Before this cost work the run of eb56476 took 21,207 CPU seconds and 53.1 minutes. doc/design_notes.rst (CI cost) gives the cost of every bench and planted fault before and after, the settings of each deck with their figures, every row's worst figure in both runs, and what was tried and rejected.
+CI (`.ci/run`) checks the tools, installs pytest (and the klayout module if missing), calls `make test`, which runs the unit tests beside the three sign-off runs, and prints its own cost when it ends: a line `ci: N s of wall time, N CPU seconds (user, system)`, from bash's `times` over everything that it ran. The last CI run, of d0b7eed on a clean clone beside ../shared with an empty HOME (2026-12-21), ended green (op1 and core `SIGNOFF PASS`, the whole circuit `SIGNOFF OPEN` with only model_pull in signoff/pending, every planted fault caught, 286 unit tests passed) and printed 1,627 s (27.1 minutes) of wall time on 8 cores and 10,958 CPU seconds; it gave the same spec/values.csv as the run of 351d690 quoted above (10,724 CPU seconds, 25.4 minutes) and that of 19bcc4d (10,316 CPU seconds, 23.0 minutes). A run of 3964fda, which renames one variable of model/bench.py and changes the documents, ended the same way with the same spec/values.csv and printed 1,456 s (24.3 minutes) and 10,299 CPU seconds. The budget is 10,000 CPU seconds and 30 minutes, and 12,000 CPU seconds for any later work: the wall time and the 12,000 are held, the 10,000 is not, and stays open. CPU seconds follow the load of the host as well as the work: the earlier run of 20782b6, whose benches did more work, printed 9,921 CPU seconds and 22.9 minutes, and an enable run, unchanged since then but for its saved vectors, took 102 s of CPU there and 145 s in the run of d0b7eed. Before this cost work the run of eb56476 took 21,207 CPU seconds and 53.1 minutes. doc/design_notes.rst (CI cost) gives the cost of every bench and planted fault before and after, the settings of each deck with their figures, every row's worst figure in both runs, and what was tried and rejected.
 
 ## Behavioural model
 
