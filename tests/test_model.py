@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import hdl  # noqa: E402
 import measure  # noqa: E402
 from hdl import SimulatorError  # noqa: E402
+from conftest import lines_in  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 MODEL = hdl.source("needlepump.sv")
@@ -591,28 +592,19 @@ chmod +x "$mdir/V$top"
 
 
 @pytest.fixture
-def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "verilator"
-    script.write_text(STAND_IN)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(tools) + os.pathsep + os.environ["PATH"])
+def stand_in(tmp_path, monkeypatch, put_tool):
+    tools = put_tool("verilator", STAND_IN)
     monkeypatch.setattr(hdl, "VERILATOR_BUILDS", str(tmp_path / "shared"))
     return tools / "builds.log"
-
-
-def builds_counted(log):
-    return len(log.read_text().splitlines()) if log.exists() else 0
 
 
 def test_verilator_build_is_shared(stand_in, tmp_path):
     first, _ = hdl.run_verilator(str(tmp_path / "a"), CHARGE, "charge_tb")
     second, _ = hdl.run_verilator(str(tmp_path / "b"), CHARGE, "charge_tb")
     assert first.strip() == second.strip() == "ran charge_tb"
-    assert builds_counted(stand_in) == 1
+    assert lines_in(stand_in) == 1
     hdl.run_verilator(str(tmp_path / "c"), PULL, "pull_tb")
-    assert builds_counted(stand_in) == 2
+    assert lines_in(stand_in) == 2
 
 
 def test_verilator_build_follows_the_contents(stand_in, tmp_path):
@@ -624,16 +616,16 @@ def test_verilator_build_follows_the_contents(stand_in, tmp_path):
     # the same contents elsewhere share the build
     hdl.run_verilator(str(tmp_path / "a"), CHARGE, "charge_tb")
     hdl.run_verilator(str(tmp_path / "b"), sources, "charge_tb")
-    assert builds_counted(stand_in) == 1
+    assert lines_in(stand_in) == 1
     # a changed source, a changed include beside it, another top: a build each
     (copy / "needlepump.sv").write_text(open(MODEL).read() + "\n// changed\n")
     hdl.run_verilator(str(tmp_path / "c"), sources, "charge_tb")
-    assert builds_counted(stand_in) == 2
+    assert lines_in(stand_in) == 2
     (copy / "extra.svh").write_text("// included\n")
     hdl.run_verilator(str(tmp_path / "d"), sources, "charge_tb")
-    assert builds_counted(stand_in) == 3
+    assert lines_in(stand_in) == 3
     hdl.run_verilator(str(tmp_path / "e"), sources, "charge_tb")
-    assert builds_counted(stand_in) == 3
+    assert lines_in(stand_in) == 3
 
 
 def test_verilator_build_without_binary_fails(stand_in, tmp_path):
